@@ -1,0 +1,92 @@
+"""What the command benches share: the corner, the decks around the macro, the trim."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from trim.fixture import FilterTester, filter_deck, hold_codes, set_temperature
+from trim.procedure import trim_filter
+from trim.spice import NgspiceSession
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS_ABOVE = ["spice/ind_tapped.spice", "spice/antq_core.spice", "spice/antq.spice"]
+CODE_PINS = ["fc0", "fc1", "fc2", "fc3", "bc0", "bc1", "bc2", "bc3", "bc4"]
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run the bench through signoff") from None
+
+
+def code_levels(fc, bc, vdd):
+    """Levels of the code pins for a frequency and a bias code, CMOS at vdd."""
+    for code, top, name in ((fc, 15, "frequency"), (bc, 31, "bias")):
+        if not (isinstance(code, int) and 0 <= code <= top):
+            raise BenchError(f"{name} code {code!r} is outside 0 to {top}")
+    bits = [(fc >> k) & 1 for k in range(4)] + [(bc >> k) & 1 for k in range(5)]
+    return {pin: vdd * bit for pin, bit in zip(CODE_PINS, bits)}
+
+
+def includes(corner):
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / name}" for name in LEVELS_ABOVE]
+    return lines
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def replaced(deck, old, new):
+    """Change one line of a fixture deck, and fail if it is not there exactly once."""
+    if deck.count(old + "\n") != 1:
+        raise BenchError(f"fixture line {old!r} not found once")
+    return deck.replace(old + "\n", new + "\n")
+
+
+def trimmed_session(corner, deck=None, name="trim"):
+    """Load the whole filter in one session and run the production trim in it."""
+    deck = deck or filter_deck(corner.header, corner.netlist, ROOT)
+    session = NgspiceSession(deck, corner.workdir, corner.workdir / f"{name}.log")
+    result = trim_filter(FilterTester(session))
+    figure("trim_fc_code", result.fc_code)
+    figure("trim_bc_code", result.bc_code)
+    figure("trim_ok", int(result.ok))
+    if not result.ok:
+        print(f"trim failed: {result.reason}", flush=True)
+    if result.fc_code is None or result.bc_code is None:
+        session.close()
+        raise BenchError(f"trim held no codes: {result.reason}")
+    return session, result
+
+
+def trimmed_codes(corner):
+    session, result = trimmed_session(corner)
+    session.close()
+    return result.fc_code, result.bc_code
+
+
+def move_to_corner(session, corner, fc, bc):
+    """Hold the trimmed codes and move to the corner's supply and temperature."""
+    set_temperature(session, corner.temp)
+    hold_codes(session, fc, bc, corner.vdd)

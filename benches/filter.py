@@ -1,0 +1,49 @@
+"""Filter bench: trim, then S-parameters, rejection and noise at the corner."""
+
+import sys
+
+import numpy as np
+
+from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, replaced,
+                            trimmed_session)
+from benches.measure import noise_figure_db, value_at, worst_in_band
+from trim.fixture import filter_deck
+from trim.measure import passband
+
+
+def main():
+    corner = Corner.from_environment()
+    # every vector saved, since .noise needs its own; the load makes no noise of its own
+    deck = replaced(filter_deck(corner.header, corner.netlist, ROOT, save=()),
+                    "Rload rfout 0 50", "Rload rfout 0 50 noisy=0")
+    session, result = trimmed_session(corner, deck=deck)
+    with session:
+        move_to_corner(session, corner, result.fc_code, result.bc_code)
+
+        session.command("ac lin 901 0.5g 5g")
+        freq = session.vector("frequency").real
+        s21 = 2 * session.vector("v(rfout)")
+        s11 = 2 * session.vector("v(rfin)") - 1
+        s21_db = 20 * np.log10(np.abs(s21))
+        s11_db = 20 * np.log10(np.abs(s11))
+        band = passband(freq, s21_db)
+        il = -value_at(freq, s21_db, 2.44e9)
+        figure("fc_mhz", band.midpoint_hz / 1e6)
+        figure("bw3db_mhz", band.width_hz / 1e6)
+        figure("il_db", il)
+        figure("s11_max_db", worst_in_band(freq, s11_db, 2.40e9, 2.48e9))
+        figure("rej_1g5_db", -value_at(freq, s21_db, 1.5e9) - il)
+
+        # input-referred noise of the 50 ohm source, load made noiseless in the fixture
+        session.command("noise v(rfout) vsrc lin 1 2.44g 2.44g")
+        density = session.vector("noise1.inoise_spectrum").real[0] ** 2
+        figure("nf_db", noise_figure_db(density, corner.temp))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"filter: {error}", file=sys.stderr)
+        sys.exit(1)

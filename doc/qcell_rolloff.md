@@ -1,0 +1,64 @@
+# Q-enhancement cell: loop capacitor and roll-off
+
+## How the cell makes negative resistance
+
+The cell sits on a tapped inductor: L1 from `res` to `tap`, L2 from `tap` to ground, coupled by
+M = k L. M1 has its drain on vdd and its source on the tap, and the loop capacitor C1 carries the
+`res` voltage to its gate. C1 (5.4 pF) is large against the gate capacitance, so the gate follows
+`res` and M1 pushes a current gm (v_res - v_tap) into the tap without taking it from `res`.
+
+With Z1 = R1 + jw(L1) and Z2 = R2 + jw(L2), and ignoring M for a moment, the current i1 through
+L1 gives v_res - v_tap = Z1 i1 and v_tap = Z2 (i1 + gm Z1 i1), so
+
+    Zin = Z1 + Z2 + gm Z1 Z2
+    Re(Zin) = R1 + R2 - gm w^2 L1 L2 + gm R1 R2
+
+With the coupling the product becomes gm w^2 (L1 + M)(L2 + M). The negative part grows as w^2,
+while the inductor's loss stays constant. Seen as a conductance at `res` the negative part is
+nearly flat with frequency, about gm (L1 + M)(L2 + M) / Leq^2 = gm / 4 for equal halves, while
+the loss conductance R / (w Leq)^2 falls as 1/w^2. A cell trimmed to cancel part of the loss at
+2.44 GHz therefore over-cancels it above the band. This is the fault the design review found
+first. The equation of the Wang and Wang paper (Section 2.3, stability bound) assumes a small loop
+capacitor whose current sets the gate voltage, which does not hold for this wiring, so we keep the
+loop capacitor large and use the bound only as the ratio the stability bench prints.
+
+## The roll-off
+
+The roll-off must take the negative conductance down above the band at little cost in band. We
+compared candidates with `make rolloff` (benches/rolloff.py). Each is the cell's schematic netlist
+with one change, driven from a bias voltage source in place of the DAC, in a resonator of the
+tapped inductor model and an ideal 0.94 pF capacitor (a worst case for the bank, which adds loss
+that grows with frequency). The bias is set to cancel 0.9 mS of conductance at 2.44 GHz, then the
+cell current is raised by 13 %, which is two DAC steps near the trim code. Results at tt, 27 C,
+1.2 V:
+
+| candidate | passive G at 2.44 GHz (mS) | cell current for 0.9 mS (uA) | least Re(Zin) at +13 % (ohm) | at (GHz) | least Re(Yin) (mS) |
+|---|---|---|---|---|---|
+| loop capacitor alone | 1.83 | 280 | -4.56 | 3.55 | -0.812 |
+| gate rppd 350 ohm (chosen) | 1.92 | 383 | 0.34 | 10.00 | 0.239 |
+| gate rppd 600 ohm | 1.98 | 686 | 0.50 | 10.00 | 0.674 |
+| 16 um M1, gate 1.2 kohm | 1.89 | 965 | 0.36 | 10.00 | 0.406 |
+| snubber 500 ohm + 50 fF, no gate R | 2.08 | 280 | 0.17 | 10.00 | 0.248 |
+| tap cap 1.2 pF, no gate R | 1.89 | 291 | 0.01 | 4.27 | 0.006 |
+
+The loop capacitor alone goes negative from about 3.5 GHz on, as the hand model says. A gate
+resistor forms a pole with the gate capacitance of M1, so the injected current lags and falls
+above the pole. With 24 fingers of 2 um (Cgs near 60 fF) a 350 ohm rppd resistor puts that pole
+near 6 GHz and keeps Re(Zin) positive to 10 GHz with margin, at the cost of about 100 uA more
+current than the loop capacitor alone. The reviewers' 1.2 kohm with a smaller M1 also works but
+needs almost 1 mA, over the 0.8 mA budget. The RC snubber on `res` is cheaper in current, but it
+adds 0.16 mS of loss in band that the cell must cancel first, and its margin is smaller. The tap
+capacitor only just reaches zero. We chose the 350 ohm gate resistor.
+
+## The other sizes
+
+| device | size | reason |
+|---|---|---|
+| M1 | 24 x 2 um / 0.13 um | moderate inversion near 0.4 mA, so the trim lands mid-DAC with headroom for the slow corner |
+| C1 | 60 x 60 um cap_cmim, 5.4 pF | the gate follows `res`, and the trimmed gm stays near half of C(R1+R2)/(M+L2) |
+| R2 | rppd 1 x 1.1 um, 350 ohm | roll-off pole near 6 GHz with the gate capacitance |
+| R1 | rhigh 0.5 x 15 um, 49 kohm | bias feed that loads `res` by 20 uS and settles in about 0.3 us |
+| C2 | 36.5 x 36.5 um cap_cmim, 2 pF | local drain decoupling |
+
+These figures come from the schematic at tt only. The stability bench checks every corner with
+the real bank and DAC at trim code + 2.
