@@ -93,10 +93,10 @@ C {lab_pin.sym} 1060 -310 0 1 {name=p45 lab=ref5}
 C {lab_pin.sym} 1020 -280 0 0 {name=p46 lab=vss}
 C {lab_pin.sym} 1060 -250 0 1 {name=p47 lab=pgate}
 C {lab_pin.sym} 1060 -280 0 1 {name=p48 lab=vdd}
-T {MD: one finger of the qcell M1 (W=2u L=0.13u), so M1 carries the
-DAC current once per finger} 1400 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {MD: 8 fingers of the qcell M1 (2u each, L=0.13u), so each M1 of 24 fingers
+carries 3x the DAC current and the trim lands near mid-code} 1400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MD l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.64p ad=3.04p ps=23.64u pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -430 0 1 {name=p49 lab=bias}
 C {lab_pin.sym} 1380 -400 0 0 {name=p50 lab=bias}
