@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 24 fingers of 2 um at minimum L run in moderate inversion near 0.4 mA, so the trim lands mid-DAC} 0 -140 0 0 0.2 0.2 {}
+T {M1: 24 fingers of 2 um at minimum L run near weak inversion at the trim, for the most gm per current} 0 -140 0 0 0.2 0.2 {}
 T {Junction areas follow the finger layout with the source on both outer ends} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 as=9.72p ad=9.12p ps=61.72u pd=57.12u

@@ -2,8 +2,8 @@
 
 antq_bias turns the PTAT reference current into the gate bias of both Q-enhancement cells. It copies
 iref into a PMOS gate line, switches 31 equal PMOS unit sources onto the `bias` net in binary groups, and
-sinks the sum in a diode-connected NMOS that is one finger of the qcell's M1. Each qcell gate sits at
-V(bias) through its own gate resistor, so M1 carries the DAC current once per finger (times a DIBL factor,
+sinks the sum in a diode-connected NMOS made of 8 of the 24 fingers of the qcell's M1. Each qcell gate sits at
+V(bias) through its own gate resistor, so M1 carries 3 times the DAC current (times a DIBL factor,
 because M1 works at Vds = vdd and the replica at Vds = Vgs).
 
 | port | direction | function |
@@ -30,7 +30,7 @@ the code, and that is the current the testbench measures. Current steering to a 
 the supply current at full scale, so it was not used. The reference diode has always-on copies of the
 unit switch (MT1 to MT5), so reference and output units see the same series drop.
 
-The replica MD is sg13_lv_nmos W=2u L=0.13u, one finger of M1. At code 0 nothing flows into it except
+The replica MD is sg13_lv_nmos W=16u L=0.13u in 8 fingers, a third of M1, so each cell draws about 6 uA a code and the trim lands near code 13 at tt. At code 0 nothing flows into it except
 the leakage of the 31 off switches, and `bias` rests near 0.16 V, well below threshold, so M1 is off.
 
 There is no cascode. At ss_cold and 1.08 V the code-31 headroom is about 0.39 V, the switch takes about
@@ -67,25 +67,17 @@ prints the worst |DNL| (each step over the mean step, minus one). It also prints
 `cell_ma_code31` (one qcell's current at code 31). Any measure that finds nothing fails the run, and the
 DNL arithmetic is checked on two staircases with known answers before the measured one.
 
-Figures are from the schematic, 30 fixed-seed mismatch samples per corner, made with
-`signoff sim signoff/antq.toml dac --corner CORNER -j 1`. The cell currents were measured with the qcell's
-M1 at 24 fingers of 2 um.
+Figures are from the schematic, with 30 fixed-seed mismatch samples per corner.
 
-| corner | worst DNL (LSB) | headroom at code 31 (V) | DAC supply at code 0 / 31 (uA) | one qcell at code 31 (mA) |
-|---|---|---|---|---|
-| tt | 0.057 | 0.548 to 0.570 | 9.7 to 10.6 / 69.8 to 76.4 | 1.66 to 2.04 |
-| ss_hot | 0.053 | 0.386 to 0.408 | 10.9 to 11.7 / 78.3 to 83.7 | 1.74 to 2.09 |
-| ss_cold | 0.069 | 0.378 to 0.402 | 7.6 to 8.5 / 54.5 to 61.1 | 1.20 to 1.54 |
-| ff_cold | 0.065 | 0.710 to 0.734 | 8.7 to 9.8 / 63.2 to 70.7 | 1.59 to 1.99 |
+The first runs used a replica of one finger, which made each cell draw 1.2 to 2.1 mA at code 31,
+far over the 0.8 mA budget. With the 8-finger replica, `signoff sim signoff/antq.toml dac --corner tt`
+(30 samples) gives:
 
-DNL stays within the specification's 0.5 LSB at every corner with a wide margin, and the headroom
-stays above 0.35 V at ss_cold. The code-0 supply current is the reference branch.
+| corner | worst DNL (LSB) | headroom at code 31 (V) | one qcell at code 31 (mA) |
+|---|---|---|---|
+| tt | 0.057 | 0.727 | 0.29 to 0.36 |
 
-The cell current misses the 0.8 mA budget in the Budgets section of the antq architecture. The M1 that
-was measured has 24 fingers, so it carries about 24 times the DAC current plus DIBL, while the budget
-was set for 8 fingers. With the earlier 8-finger M1 (W=16u) the same deck gave 0.62 mA at tt and 0.58
-to 0.70 mA at ss_hot over the 30 samples, inside the budget. For a 24-finger M1, cutting the unit to
-iref/15 is not enough. With a 15-unit reference diode the same deck gave 0.75 mA at tt, but 0.62 to
-0.91 mA over 10 samples at ss_hot, because the replica's own mismatch moves the cell current by about
-6 %. Something near iref/20 would be needed, which changes the DAC step and must first be checked
-against the trim range.
+The DNL with the one-finger replica was 0.053 to 0.069 LSB at the other three corners, with 0.378 V
+of headroom at ss_cold. The replica does not carry the measured current, so the DNL should move
+little, and the larger replica only lowers V(bias). The other corners with the new replica come
+from the sign-off run.

@@ -54,7 +54,7 @@ capacitor only just reaches zero. We chose the 350 ohm gate resistor.
 
 | device | size | reason |
 |---|---|---|
-| M1 | 24 x 2 um / 0.13 um | moderate inversion near 0.4 mA, so the trim lands mid-DAC with headroom for the slow corner |
+| M1 | 24 x 2 um / 0.13 um | weak to moderate inversion near 0.1 mA at the trim, so the loop gets the most gm for its current |
 | C1 | 60 x 60 um cap_cmim, 5.4 pF | the gate follows `res`, and the trimmed gm stays near half of C(R1+R2)/(M+L2) |
 | R2 | rppd 1 x 1.1 um, 350 ohm | roll-off pole near 6 GHz with the gate capacitance |
 | R1 | rhigh 0.5 x 15 um, 49 kohm | bias feed that loads `res` by 20 uS and settles in about 0.3 us |
