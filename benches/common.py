@@ -1,6 +1,7 @@
 """What the command benches share: the corner, the decks around the macro, the trim."""
 
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -90,3 +91,12 @@ def move_to_corner(session, corner, fc, bc):
     """Hold the trimmed codes and move to the corner's supply and temperature."""
     set_temperature(session, corner.temp)
     hold_codes(session, fc, bc, corner.vdd)
+
+
+def run(bench, main):
+    """Exit code of a bench: a bench error is reported and fails the run."""
+    try:
+        return main()
+    except BenchError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1

@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, replaced,
-                            trimmed_session)
+from benches.common import ROOT, Corner, figure, move_to_corner, replaced, run, trimmed_session
 from benches.measure import noise_figure_db, value_at, worst_in_band
 from trim.fixture import filter_deck
 from trim.measure import passband
@@ -42,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"filter: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("filter", main))

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benches.common import (ROOT, BenchError, Corner, code_levels, figure, includes,
+from benches.common import (ROOT, BenchError, Corner, code_levels, figure, includes, run,
                             trimmed_codes)
 from trim.fixture import reference_current
 from benches.measure import least_real, ringing
@@ -101,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("stability", main))

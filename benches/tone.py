@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, replaced,
-                            trimmed_session)
+from benches.common import ROOT, Corner, figure, move_to_corner, replaced, run, trimmed_session
 from benches.measure import tone_amplitude
 from trim.fixture import filter_deck, reference_current
 
@@ -58,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"tone: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run("tone", main))

@@ -21,7 +21,41 @@ DAC biases both cells. A production trim at 27 C and 1.2 V sets the codes, which
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/antq.toml`
+in a CI run of `.ci/run` in a clean clone (2026-12-22). Each is the worst over the four corners
+(tt; ss_hot and ss_cold at 1.08 V with worst-case passives; ff_cold at 1.32 V with best-case passives),
+after the trim at 27 C and 1.2 V with the codes held.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| centre frequency | 2410 to 2470 MHz | 2449.1 MHz | ss_cold | met |
+| 3-dB bandwidth | at least 450 MHz | 748.7 MHz | ff_cold | met |
+| insertion loss at 2.44 GHz | at most 3.5 dB | 2.45 dB | ss_cold | met |
+| worst S11, 2.40 to 2.48 GHz | at most -9 dB | -13.0 dB | ss_hot | met |
+| insertion loss, 10 mismatch samples at tt | at most 3.5 dB | 2.31 dB | tt sample 8 | met |
+| worst S11, 10 mismatch samples at tt | at most -9 dB | -14.5 dB | tt sample 6 | met |
+| least Re(Zin) of each resonator alone at trim code + 2, 0.1 to 10 GHz | at least 0 ohm | 0.81 ohm | ss_cold | met |
+| ringing after a supply step, beyond 100 ns | at most 1 mV | 1.1e-6 mV | ss_hot | met |
+| gain drop at -15 dBm, transient | at most 1 dB | 0.67 dB | ff_cold | met |
+| bias-DAC worst DNL, 30 samples at each corner | at most 0.5 LSB | 0.066 LSB | ss_cold sample 9 | met |
+| supply power at tt | at most 3 mW | 0.44 mW | tt | met |
+| 2.44 GHz tone gain at tt, transient | at least -3.5 dB | -2.29 dB | tt | met |
+| 2.44 GHz tone gain, transient | at least -3.5 dB | -2.46 dB | ss_cold | met |
+| model against transistors | at most 0.5 dB | none | | pending: no model yet |
+| noise figure, from .noise (stretch) | at most 9 dB | 4.60 dB | ff_cold | met |
+| rejection at 1.5 GHz (stretch) | at least 15 dB | 23.2 dB | ss_hot | met |
+
+The trim held these codes in that run:
+
+| corner | frequency code | bias code |
+|---|---|---|
+| tt | 8 | 13 |
+| ss_hot, ss_cold | 5 | 8 |
+| ff_cold | 13 | 17 |
+
+The last line of that run was `SIGNOFF OPEN`: every row but the model's is met, and the model,
+the layout, the planted faults, the crossing runs and the datasheet stand on the pending list.
+Nothing here is signed off.
 
 ## Getting started
 
@@ -92,4 +126,5 @@ the design review findings.
 ## CI
 
 `.ci/run` checks the tools, builds a Python environment with numpy and pytest, netlists the cells
-and runs `make test`. CI_TIME
+and runs `make test`. The whole run took 356 s on this machine (8 cores), of which the sign-off
+run took 344 s.
