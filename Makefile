@@ -22,7 +22,7 @@ rolloff: build/xschem/antq_qcell.spice
 
 # The project's test command: unit tests, then the sign-off of every configuration.
 test: netlists
-	python3 -m pytest -q trim/tests benches/tests
+	python3 -m pytest -q trim/tests benches/tests spice/tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed, and a second reading of the plan added
-two cases later. Each finding below is a failing case that was shown by hand calculation or a
-small nodal model, with the fix the design carries and the test or run that now covers it.
+These findings on the plan came from hand calculation and small nodal models made before any
+circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of the plan. Each is
+a failing case, with the fix the design carries and the test or run that checks it.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ small nodal model, with the fix the design carries and the test or run that now 
      - severity
      - failing case
      - fix
-     - covered by
+     - test or run
    * - R1
      - high
      - With the loop capacitor from ``res`` to the gate the negative resistance grows as

@@ -66,7 +66,8 @@ Trim the filter at the typical corner and print its figures:
 
     make netlists && signoff sim signoff/antq.toml filter --corner tt
 
-Run the tests, which are the unit tests of the trim and the bench measurements and then
+Run the tests, which are the unit tests of the trim, the bench measurements and the inductor
+model, and then
 `signoff run` on every configuration in signoff/, and print the pending list:
 
     make test

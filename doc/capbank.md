@@ -29,7 +29,7 @@ every corner.
 
 | device | size | value at tt | reason |
 |---|---|---|---|
-| CF | cap_cmim 19.58 x 19.58 um | 0.58 pF | sets 0.94 pF at code 8, retuned when the whole filter is centred |
+| CF | cap_cmim 18.53 x 18.53 um | 0.52 pF | places the trimmed 3-dB midpoint at 2.44 GHz near code 8 at tt |
 | C | cap_cmim 4.69 x 4.69 um | 33.7 fF | gives a 24.0 fF step once the off switch's series capacitance is taken off |
 | M | sg13_lv_nmos W 16 um, L 0.13 um, ng 2 | about 40 ohm on | see below; ng = 2 puts the drain on the shared inner diffusion, which nearly halves its junction area |
 | RG | rhigh 0.5 x 40 um | 130 kohm | gate feed, lets the gate float at RF |
@@ -85,17 +85,10 @@ measures a known branch (1 pF in series with 1.6 ohm must read 0.99940 pF and Q 
 checks its step picking on a rising and a reversed sequence. It exits with an error if either check
 fails, if any code gives no positive C and Q, or if the transient swing at res is not 300 mV.
 
-The bench is a design bench and no locked row. It runs through the sign-off command from a copy of
-the project configuration (here antq_bank.toml) with one more entry:
+The bench is a design bench and no locked row reads it. It is declared in the project
+configuration, so `signoff sim signoff/antq.toml capbank --corner CORNER` runs it.
 
-```
-[[bench]]
-name = "capbank"
-deck = "benches/capbank.sp"
-```
-
-Schematic figures, from `signoff sim antq_bank.toml capbank --corner CORNER` run in the project
-root:
+Schematic figures of the bank as first sized, with CF at 0.58 pF, from that command:
 
 | corner | C code 0 | C code 8 | C code 15 | step min to max | Q code 0 | Q code 8 | Q code 15 | q_min |
 |---|---|---|---|---|---|---|---|---|
@@ -104,13 +97,16 @@ root:
 | ff_cold (1.32 V, -20 C, cap bcs) | 685.3 fF | 854.2 fF | 1002.1 fF | 21.10 to 21.12 fF | 231 | 167 | 144 | 144 |
 | ss_hot (1.08 V, 85 C, cap wcs) | 812.5 fF | 1027.7 fF | 1215.9 fF | 26.88 to 26.90 fF | 303 | 101 | 73 | 73 |
 
-The range from code 0 to 15 is 360 fF at tt. The least Q is always at code 15.
+The range from code 0 to 15 is 360 fF at tt. The least Q is always at code 15. When the whole
+filter was centred, CF was cut to 0.52 pF, which moves every capacitance down by about 60 fF and
+leaves the steps as they were (tt: 688.8, 880.8 and 1048.9 fF at codes 0, 8 and 15, q_min 104,
+from `signoff sim signoff/antq.toml capbank --corner tt`).
 
 Crossings, run once:
 
 | case | command | C code 8 | step min to max | q_min |
 |---|---|---|---|---|
-| ff, 1.08 V, 85 C, cap bcs | `signoff sim antq_bank.toml capbank --corner ff_cold --at temp=85 --at vdd=1.08` | 855.3 fF | 20.96 to 21.00 fF | 96 |
+| ff, 1.08 V, 85 C, cap bcs | `signoff sim signoff/antq.toml capbank --corner ff_cold --at temp=85 --at vdd=1.08` | 855.3 fF | 20.96 to 21.00 fF | 96 |
 | ss, 1.08 V, -20 C, cap and res bcs | plain ngspice, see below | 855.6 fF | 20.87 to 20.90 fF | 105 |
 | ff, 1.32 V, -20 C, cap and res wcs | plain ngspice, see below | 1025.7 fF | 27.16 to 27.17 fF | 118 |
 
@@ -139,8 +135,6 @@ drain never acts as a source) and the gate stays well below threshold.
 
 ## Not done
 
-- CF is sized for 0.94 pF at code 8 on the bank alone. It must be retuned once the whole filter is
-  centred, as the bank budget in antq architecture (Budgets) requires.
 - No mismatch runs, no layout, and the wire loads are estimates.
 - The bench is not a locked row, and its swing check prints figures without a limit.
 - The switch-width table comes from a one-unit deck that is not kept in the project.
