@@ -5,15 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from trim.fixture import FilterTester, filter_deck, hold_codes, set_temperature
-from trim.procedure import trim_filter
+from trim.fixture import MACRO_LEVELS, FilterTester, filter_deck, hold_codes, set_temperature
+from trim.procedure import BIAS_CODES, FREQUENCY_CODES, check_code, trim_filter
 from trim.spice import NgspiceSession
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS_ABOVE = ["spice/ind_tapped.spice", "spice/antq_core.spice", "spice/antq.spice"]
-CODE_PINS = ["fc0", "fc1", "fc2", "fc3", "bc0", "bc1", "bc2", "bc3", "bc4"]
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.2
 
 
 class BenchError(RuntimeError):
@@ -41,16 +37,16 @@ class Corner:
 
 def code_levels(fc, bc, vdd):
     """Levels of the code pins for a frequency and a bias code, CMOS at vdd."""
-    for code, top, name in ((fc, 15, "frequency"), (bc, 31, "bias")):
-        if not (isinstance(code, int) and 0 <= code <= top):
-            raise BenchError(f"{name} code {code!r} is outside 0 to {top}")
-    bits = [(fc >> k) & 1 for k in range(4)] + [(bc >> k) & 1 for k in range(5)]
-    return {pin: vdd * bit for pin, bit in zip(CODE_PINS, bits)}
+    fc = check_code(fc, FREQUENCY_CODES, "frequency code")
+    bc = check_code(bc, BIAS_CODES, "bias code")
+    levels = {f"fc{bit}": vdd * (fc >> bit & 1) for bit in range(4)}
+    levels.update({f"bc{bit}": vdd * (bc >> bit & 1) for bit in range(5)})
+    return levels
 
 
 def includes(corner):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / name}" for name in LEVELS_ABOVE]
+    lines += [f".include {ROOT / name}" for name in MACRO_LEVELS]
     return lines
 
 
