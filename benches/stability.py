@@ -7,8 +7,8 @@ import numpy as np
 
 from benches.common import (ROOT, BenchError, Corner, code_levels, figure, includes, run,
                             trimmed_codes)
-from trim.fixture import reference_current
 from benches.measure import least_real, ringing
+from trim.fixture import reference_current
 from trim.spice import NgspiceSession
 
 CMIM_F_PER_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
