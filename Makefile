@@ -3,7 +3,7 @@ CELLS := antq_qcell antq_capbank antq_bias antq_jinv
 XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test clean rolloff
+.PHONY: all netlists test clean rolloff crossings
 
 all: netlists
 
@@ -28,3 +28,17 @@ test: netlists
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Block benches at the crossings of the ranges, once outside CI; each run keeps its own folder
+CROSSING_CORNERS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,dac stability filter,build/crossings/$(bench)_$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	@cat $^ | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
+
+build/crossings/%.txt: netlists
+	@mkdir -p build/crossings
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	samples=$$([ $$bench = dac ] || echo --samples 0); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner $$samples --out build/crossings/$* > $@.part 2>&1 \
+	  && mv $@.part $@ || { cat $@.part; exit 1; }

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from trim.fixture import MACRO_LEVELS, FilterTester, filter_deck, hold_codes, set_temperature
+from trim.fixture import FilterTester, filter_deck, hold_codes, macro_levels, set_temperature
 from trim.procedure import BIAS_CODES, FREQUENCY_CODES, check_code, trim_filter
 from trim.spice import NgspiceSession
 
@@ -46,7 +46,7 @@ def code_levels(fc, bc, vdd):
 
 def includes(corner):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / name}" for name in MACRO_LEVELS]
+    lines += [f".include {path}" for path in macro_levels(corner.netlist, ROOT)]
     return lines
 
 

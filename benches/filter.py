@@ -1,10 +1,11 @@
-"""Filter bench: trim, then S-parameters, rejection and noise at the corner."""
+"""Filter bench: trim, then S-parameters, bank span, rejection and noise at the corner."""
 
 import sys
 
 import numpy as np
 
-from benches.common import ROOT, Corner, figure, move_to_corner, replaced, run, trimmed_session
+from benches.common import (ROOT, Corner, figure, hold_codes, move_to_corner, replaced, run,
+                            trimmed_session)
 from benches.measure import noise_figure_db, value_at, worst_in_band
 from trim.fixture import filter_deck
 from trim.measure import passband
@@ -32,6 +33,20 @@ def main():
         figure("il_db", il)
         figure("s11_max_db", worst_in_band(freq, s11_db, 2.40e9, 2.48e9))
         figure("rej_1g5_db", -value_at(freq, s21_db, 1.5e9) - il)
+        session.command("destroy all")
+
+        # bank span at the held bias code, codes 0 and 15
+        midpoints = {}
+        for code in (0, 15):
+            hold_codes(session, code, result.bc_code, corner.vdd)
+            session.command("ac lin 901 0.5g 5g")
+            midpoints[code] = passband(session.vector("frequency").real,
+                                       20 * np.log10(np.abs(2 * session.vector("v(rfout)")))).midpoint_hz
+            session.command("destroy all")
+        figure("fc_code0_mhz", midpoints[0] / 1e6)
+        figure("fc_code15_mhz", midpoints[15] / 1e6)
+        figure("span_mhz", (midpoints[0] - midpoints[15]) / 1e6)
+        hold_codes(session, result.fc_code, result.bc_code, corner.vdd)
 
         # input-referred noise of the 50 ohm source, load made noiseless in the fixture
         session.command("noise v(rfout) vsrc lin 1 2.44g 2.44g")

@@ -4,15 +4,18 @@ import sys
 
 import numpy as np
 
-from benches.common import ROOT, Corner, figure, move_to_corner, replaced, run, trimmed_session
+from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, replaced, run,
+                            trimmed_session)
 from benches.measure import tone_amplitude
 from trim.fixture import filter_deck, reference_current
+from trim.spice import NgspiceSession
 
 TONE_HZ = 2.44e9
 SOURCE_OHM = 50.0
 RAMP = 2e-9
 STOP = 24e-9
 WINDOW = (14e-9, 24e-9)
+REPEAT_TOLERANCE_DB = 0.02
 
 
 def open_circuit_peak(dbm):
@@ -31,28 +34,37 @@ def tone_deck(corner):
                     "Vamp amp 0 dc 0")
 
 
-def run_tone(session, dbm, vdd, temp):
-    session.command(f"alter vamp dc = {open_circuit_peak(dbm):.6g}")
-    session.command(f"tran 2p {STOP:g} 0 2p")
-    time = session.vector("time").real
-    gain = 2 * tone_amplitude(time, session.vector("v(rfout)").real, TONE_HZ, *WINDOW) / open_circuit_peak(dbm)
+def run_tone(corner, codes, dbm, name):
+    """One tone in a fresh session, since consecutive transients in one session drift."""
+    with NgspiceSession(tone_deck(corner), corner.workdir, corner.workdir / f"{name}.log") as session:
+        move_to_corner(session, corner, *codes)
+        session.command(f"alter vamp dc = {open_circuit_peak(dbm):.6g}")
+        session.command(f"tran 2p {STOP:g} 0 2p")
+        time = session.vector("time").real
+        rfout = session.vector("v(rfout)").real
+        supply = session.vector("i(vsup)").real
+    gain = 2 * tone_amplitude(time, rfout, TONE_HZ, *WINDOW) / open_circuit_peak(dbm)
     keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    supply = -np.trapezoid(session.vector("i(vsup)").real[keep], time[keep]) / (WINDOW[1] - WINDOW[0])
-    power = vdd * (supply + reference_current(temp))
-    session.command("destroy all")
+    current = -np.trapezoid(supply[keep], time[keep]) / (WINDOW[1] - WINDOW[0])
+    power = corner.vdd * (current + reference_current(corner.temp))
     return 20 * np.log10(gain), power
 
 
 def main():
     corner = Corner.from_environment()
     session, result = trimmed_session(corner, deck=tone_deck(corner))
-    with session:
-        move_to_corner(session, corner, result.fc_code, result.bc_code)
-        small, power = run_tone(session, -30, corner.vdd, corner.temp)
-        large, _ = run_tone(session, -15, corner.vdd, corner.temp)
+    session.close()
+    codes = (result.fc_code, result.bc_code)
+
+    small, power = run_tone(corner, codes, -30, "tone_30dbm")
+    large, _ = run_tone(corner, codes, -15, "tone_15dbm")
+    repeat, _ = run_tone(corner, codes, -30, "tone_30dbm_repeat")
     figure("gain_db", small)
     figure("gain_drop_db", small - large)
     figure("power_mw", power * 1e3)
+    figure("repeat_diff_db", abs(repeat - small))
+    if abs(repeat - small) > REPEAT_TOLERANCE_DB:
+        raise BenchError(f"the repeated -30 dBm tone differs by {abs(repeat - small):.3f} dB")
     return 0
 
 

@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 These findings on the plan came from hand calculation and small nodal models made before any
-circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of the plan. Each is
-a failing case, with the fix the design carries and the test or run that checks it.
+circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of the plan. R8 to
+R11 and T1 to T4 came from a reading of the first cut's netlists and waveforms and a review of the
+layout plan, checked with short schematic runs. Each is a failing case, with the fix the design
+carries and the test or run that checks it.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +85,64 @@ a failing case, with the fix the design carries and the test or run that checks 
        at 27 C and 1.2 V, and compare model and transistors at those codes at the corner's
        supply and temperature.
      - model bench, not built yet (on the pending list)
+   * - R8
+     - high
+     - The ringing row was judged after a power-up from 0 V, from 100 to 300 ns, while the loop
+       gate was still settling through R1 C1 (0.05 V at 100 ns against 0.44 V settled at tt), so
+       M1 was nearly off in the window.
+     - The stability bench starts its transient from the operating point, steps the supply from
+       the corner's value to the far end of 1.08 to 1.32 V and back, and judges 100 to 150 ns
+       after each step. The power-up stays as a bias start-up check (90 % within 1 us).
+     - stability bench, ``stability_ringing`` at all four corners
+   * - R9
+     - medium
+     - The trim's binding loaded libngspice from one fixed path, so a machine with only Debian's
+       package would fail every command bench.
+     - The library is taken from ``NGSPICE_LIBRARY``, then from the loader's search, and a miss
+       names both. ``.ci/run`` installs Debian's ``libngspice0`` where neither finds it.
+     - trim tests of the loader (a made-up path, a failed search); CI on a clean clone
+   * - R10
+     - medium
+     - The bank's span had no figure, so nothing showed that 4 bits cover +-150 MHz.
+     - The filter bench prints ``span_mhz``, the 3-dB midpoint at code 0 minus that at code 15
+       at the held bias code, for the locked row ``tuning_span``.
+     - filter bench, ``tuning_span`` at all four corners
+   * - R11
+     - high
+     - Consecutive transients in one libngspice session drift (7.68, 7.30 and 7.10 mV for three
+       identical tones), and most of the first cut's compression figure was this drift.
+     - Every transient runs in a fresh session with the held codes. The tone bench repeats its
+       first tone at the end and fails beyond 0.02 dB.
+     - tone bench, ``compression`` and ``repeat_diff_db`` at all four corners
+   * - T1
+     - high
+     - The schematic span was 301.6 MHz at ff_cold, where best-case MIMs shrink every step, and
+       the bottom plates of the coupling capacitors on res would take it under 300 MHz.
+     - The bank unit grew from 4.69 to 5.0 um and CF shrank from 18.53 to 17.95 um, which keeps
+       the trimmed code near mid-scale. C01 and C23 have their bottom plates on the ports, and C12
+       is two halves of opposite orientation, in the schematic and the layout.
+     - filter bench, ``tuning_span`` on the extraction; schematic span in the capacitor bank
+       design note
+   * - T2
+     - high
+     - At ss_cold the loop settles with a time constant of 0.43 us, so a window opened after a
+       power-up still saw M1 at 67 % of its settled gm.
+     - As R8: the step starts from the operating point, and the bench prints both loop gates at
+       the first step and fails below 99 % of their operating point.
+     - stability bench, ``gate_settled_ratio``
+   * - T3
+     - high
+     - A power-up run long enough to settle, repeated in the drawn resonators' configuration,
+       would put 19 to 35 minutes on CI.
+     - A ``zin`` bench (Re(Zin) only) serves signoff/antq_resonators.toml. The ringing runs once
+       per corner from the settled state. Planted faults aim at AC rows. ``.ci/run`` prints the
+       wall time of each configuration.
+     - CI wall time
+   * - T4
+     - high
+     - The stability bench read M1's gm by its schematic device path and C1 from a
+       ``.subckt antq_qcell``, which an extraction does not have.
+     - gm over the bound is taken from an operating point of the schematic netlists and printed
+       as ``gm_over_bound_schematic``. The loop gates are probed by their flattened names on an
+       extraction (``xres.xq1_gate``).
+     - stability and zin benches on the extraction

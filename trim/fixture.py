@@ -1,5 +1,6 @@
 # The whole filter between 50 ohm ports, as the trim and the benches simulate it
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,8 @@ from .spice import NgspiceSession, SpiceError, analysis_temperatures
 
 TRIM_TEMPERATURE_C = 27.0
 TRIM_SUPPLY_V = 1.2
-MACRO_LEVELS = ("spice/ind_tapped.spice", "spice/antq_core.spice", "spice/antq.spice")
+MACRO_LEVELS = ("spice/ind_tapped.spice", "spice/antq_resonators.spice", "spice/antq_core.spice",
+                "spice/antq.spice")
 
 
 def reference_current(temperature_c):
@@ -25,9 +27,29 @@ def _existing(path):
     return path
 
 
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+
+
+def macro_levels(netlist, root):
+    """The hand-written levels above the cells, less those that the netlist already holds.
+    A drawn level comes as its extraction, which must stand in for the SPICE one."""
+    drawn = defined_subcircuits(_existing(netlist).read_text())
+    levels = []
+    for level in MACRO_LEVELS:
+        path = _existing(Path(root) / level)
+        own = defined_subcircuits(path.read_text())
+        if not own:
+            raise FileNotFoundError(f"{path} defines no subcircuit")
+        if own & drawn and own - drawn:
+            raise ValueError(f"{path} is only partly drawn: {sorted(own & drawn)}")
+        if not own & drawn:
+            levels.append(path)
+    return levels
+
+
 def filter_deck(header, netlist, root, save=("v(rfin)", "v(rfout)")):
-    root = Path(root)
-    includes = [_existing(netlist)] + [_existing(root / level) for level in MACRO_LEVELS]
+    includes = [_existing(netlist)] + macro_levels(netlist, root)
     lines = [
         "* antq filter between 50 ohm ports",
         f'.include "{_existing(header)}"',

@@ -1,6 +1,7 @@
 # ngspice sessions through libngspice
 
 import ctypes
+import ctypes.util
 import os
 import re
 import socket
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-LIBRARY = "/usr/local/lib/libngspice.so"
+LIBRARY_VARIABLE = "NGSPICE_LIBRARY"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ANALYSES = frozenset({"ac", "dc", "tran", "noise", "op", "pz", "tf", "sens", "disto", "sp", "pss", "run"})
 
@@ -22,6 +23,20 @@ TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 class SpiceError(RuntimeError):
     pass
+
+
+def ngspice_library():
+    """Path or loader name of libngspice: $NGSPICE_LIBRARY where set, else the loader's search."""
+    chosen = os.environ.get(LIBRARY_VARIABLE)
+    if chosen:
+        if not Path(chosen).is_file():
+            raise SpiceError(f"{LIBRARY_VARIABLE}={chosen} is not a file")
+        return chosen
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SpiceError(f"libngspice not found: {LIBRARY_VARIABLE} is not set and the loader's "
+                         "search (ldconfig, LD_LIBRARY_PATH) has no libngspice")
+    return found
 
 
 def osdi_paths(pdk_root=None):
@@ -173,7 +188,7 @@ class NgspiceSession:
     own, so a second deck gets a fresh simulator and the caller survives a crash.
     """
 
-    def __init__(self, deck_text, workdir, log_path, library=LIBRARY, osdi=None):
+    def __init__(self, deck_text, workdir, log_path, library=None, osdi=None):
         self.workdir = Path(workdir)
         self.log_path = Path(log_path)
         self._log = []
@@ -182,8 +197,7 @@ class NgspiceSession:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.log_path.parent.mkdir(parents=True, exist_ok=True)
         self.log_path.write_text("")
-        if not Path(library).is_file():
-            raise SpiceError(f"missing ngspice library {library}")
+        library = library or ngspice_library()
         models = osdi_paths() if osdi is None else [Path(path) for path in osdi]
 
         # A plain child interpreter rather than multiprocessing, which would import the

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CF: 0.52 pF places the trimmed 3-dB midpoint at 2.44 GHz near code 7.5 at tt} -460 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CF model=cap_cmim w=18.53u l=18.53u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CF model=cap_cmim w=17.95u l=17.95u m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -230 0 0 {name=p1 lab=res}
 C {lab_pin.sym} -400 -170 0 0 {name=p2 lab=vss}
 T {CWR: 25 fF estimate, TopMetal1 strap from port over CF and 15 units} -460 -130 0 0 0.2 0.2 {}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -480 370 0 1 {name=p17 lab=on0}
 C {lab_pin.sym} -480 430 0 1 {name=p18 lab=vss}
 C {lab_pin.sym} -520 400 0 0 {name=p19 lab=off0}
 C {lab_pin.sym} -480 400 0 1 {name=p20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C0_0 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C0_0 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=p21 lab=res}
 C {lab_pin.sym} 0 290 0 0 {name=p22 lab=d0_0}
 T {C: 4.69 um square, 33.7 fF, so the step is 24 fF after the off switch} 20 240 0 0 0.2 0.2 {}
@@ -94,7 +94,7 @@ C {lab_pin.sym} -480 1270 0 1 {name=p45 lab=on1}
 C {lab_pin.sym} -480 1330 0 1 {name=p46 lab=vss}
 C {lab_pin.sym} -520 1300 0 0 {name=p47 lab=off1}
 C {lab_pin.sym} -480 1300 0 1 {name=p48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=C1_0 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=C1_0 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1130 0 0 {name=p49 lab=res}
 C {lab_pin.sym} 0 1190 0 0 {name=p50 lab=d1_0}
 T {C: unit, sized as C0_0} 20 1140 0 0 0.2 0.2 {}
@@ -118,7 +118,7 @@ C {sg13g2_pr/rhigh.sym} 150 1500 0 0 {name=RP1_0 w=0.5u l=100u model=rhigh body=
 C {lab_pin.sym} 150 1470 0 0 {name=p59 lab=off1}
 C {lab_pin.sym} 150 1530 0 0 {name=p60 lab=d1_0}
 T {RP: as RP0_0} 170 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1160 0 0 {name=C1_1 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1160 0 0 {name=C1_1 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1130 0 0 {name=p61 lab=res}
 C {lab_pin.sym} 500 1190 0 0 {name=p62 lab=d1_1}
 T {C: unit, sized as C0_0} 520 1140 0 0 0.2 0.2 {}
@@ -171,7 +171,7 @@ C {lab_pin.sym} -480 2170 0 1 {name=p85 lab=on2}
 C {lab_pin.sym} -480 2230 0 1 {name=p86 lab=vss}
 C {lab_pin.sym} -520 2200 0 0 {name=p87 lab=off2}
 C {lab_pin.sym} -480 2200 0 1 {name=p88 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2060 0 0 {name=C2_0 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2060 0 0 {name=C2_0 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2030 0 0 {name=p89 lab=res}
 C {lab_pin.sym} 0 2090 0 0 {name=p90 lab=d2_0}
 T {C: unit, sized as C0_0} 20 2040 0 0 0.2 0.2 {}
@@ -195,7 +195,7 @@ C {sg13g2_pr/rhigh.sym} 150 2400 0 0 {name=RP2_0 w=0.5u l=100u model=rhigh body=
 C {lab_pin.sym} 150 2370 0 0 {name=p99 lab=off2}
 C {lab_pin.sym} 150 2430 0 0 {name=p100 lab=d2_0}
 T {RP: as RP0_0} 170 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2060 0 0 {name=C2_1 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2060 0 0 {name=C2_1 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2030 0 0 {name=p101 lab=res}
 C {lab_pin.sym} 500 2090 0 0 {name=p102 lab=d2_1}
 T {C: unit, sized as C0_0} 520 2040 0 0 0.2 0.2 {}
@@ -219,7 +219,7 @@ C {sg13g2_pr/rhigh.sym} 650 2400 0 0 {name=RP2_1 w=0.5u l=100u model=rhigh body=
 C {lab_pin.sym} 650 2370 0 0 {name=p111 lab=off2}
 C {lab_pin.sym} 650 2430 0 0 {name=p112 lab=d2_1}
 T {RP: as RP0_0} 670 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2060 0 0 {name=C2_2 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2060 0 0 {name=C2_2 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2030 0 0 {name=p113 lab=res}
 C {lab_pin.sym} 1000 2090 0 0 {name=p114 lab=d2_2}
 T {C: unit, sized as C0_0} 1020 2040 0 0 0.2 0.2 {}
@@ -243,7 +243,7 @@ C {sg13g2_pr/rhigh.sym} 1150 2400 0 0 {name=RP2_2 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 1150 2370 0 0 {name=p123 lab=off2}
 C {lab_pin.sym} 1150 2430 0 0 {name=p124 lab=d2_2}
 T {RP: as RP0_0} 1170 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 2060 0 0 {name=C2_3 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 2060 0 0 {name=C2_3 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2030 0 0 {name=p125 lab=res}
 C {lab_pin.sym} 1500 2090 0 0 {name=p126 lab=d2_3}
 T {C: unit, sized as C0_0} 1520 2040 0 0 0.2 0.2 {}
@@ -296,7 +296,7 @@ C {lab_pin.sym} -480 3070 0 1 {name=p149 lab=on3}
 C {lab_pin.sym} -480 3130 0 1 {name=p150 lab=vss}
 C {lab_pin.sym} -520 3100 0 0 {name=p151 lab=off3}
 C {lab_pin.sym} -480 3100 0 1 {name=p152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2960 0 0 {name=C3_0 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2960 0 0 {name=C3_0 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2930 0 0 {name=p153 lab=res}
 C {lab_pin.sym} 0 2990 0 0 {name=p154 lab=d3_0}
 T {C: unit, sized as C0_0} 20 2940 0 0 0.2 0.2 {}
@@ -320,7 +320,7 @@ C {sg13g2_pr/rhigh.sym} 150 3300 0 0 {name=RP3_0 w=0.5u l=100u model=rhigh body=
 C {lab_pin.sym} 150 3270 0 0 {name=p163 lab=off3}
 C {lab_pin.sym} 150 3330 0 0 {name=p164 lab=d3_0}
 T {RP: as RP0_0} 170 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2960 0 0 {name=C3_1 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2960 0 0 {name=C3_1 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2930 0 0 {name=p165 lab=res}
 C {lab_pin.sym} 500 2990 0 0 {name=p166 lab=d3_1}
 T {C: unit, sized as C0_0} 520 2940 0 0 0.2 0.2 {}
@@ -344,7 +344,7 @@ C {sg13g2_pr/rhigh.sym} 650 3300 0 0 {name=RP3_1 w=0.5u l=100u model=rhigh body=
 C {lab_pin.sym} 650 3270 0 0 {name=p175 lab=off3}
 C {lab_pin.sym} 650 3330 0 0 {name=p176 lab=d3_1}
 T {RP: as RP0_0} 670 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2960 0 0 {name=C3_2 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2960 0 0 {name=C3_2 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2930 0 0 {name=p177 lab=res}
 C {lab_pin.sym} 1000 2990 0 0 {name=p178 lab=d3_2}
 T {C: unit, sized as C0_0} 1020 2940 0 0 0.2 0.2 {}
@@ -368,7 +368,7 @@ C {sg13g2_pr/rhigh.sym} 1150 3300 0 0 {name=RP3_2 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 1150 3270 0 0 {name=p187 lab=off3}
 C {lab_pin.sym} 1150 3330 0 0 {name=p188 lab=d3_2}
 T {RP: as RP0_0} 1170 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 2960 0 0 {name=C3_3 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 2960 0 0 {name=C3_3 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2930 0 0 {name=p189 lab=res}
 C {lab_pin.sym} 1500 2990 0 0 {name=p190 lab=d3_3}
 T {C: unit, sized as C0_0} 1520 2940 0 0 0.2 0.2 {}
@@ -392,7 +392,7 @@ C {sg13g2_pr/rhigh.sym} 1650 3300 0 0 {name=RP3_3 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 1650 3270 0 0 {name=p199 lab=off3}
 C {lab_pin.sym} 1650 3330 0 0 {name=p200 lab=d3_3}
 T {RP: as RP0_0} 1670 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2960 0 0 {name=C3_4 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 2960 0 0 {name=C3_4 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2930 0 0 {name=p201 lab=res}
 C {lab_pin.sym} 2000 2990 0 0 {name=p202 lab=d3_4}
 T {C: unit, sized as C0_0} 2020 2940 0 0 0.2 0.2 {}
@@ -416,7 +416,7 @@ C {sg13g2_pr/rhigh.sym} 2150 3300 0 0 {name=RP3_4 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 2150 3270 0 0 {name=p211 lab=off3}
 C {lab_pin.sym} 2150 3330 0 0 {name=p212 lab=d3_4}
 T {RP: as RP0_0} 2170 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 2960 0 0 {name=C3_5 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 2960 0 0 {name=C3_5 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 2930 0 0 {name=p213 lab=res}
 C {lab_pin.sym} 2500 2990 0 0 {name=p214 lab=d3_5}
 T {C: unit, sized as C0_0} 2520 2940 0 0 0.2 0.2 {}
@@ -440,7 +440,7 @@ C {sg13g2_pr/rhigh.sym} 2650 3300 0 0 {name=RP3_5 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 2650 3270 0 0 {name=p223 lab=off3}
 C {lab_pin.sym} 2650 3330 0 0 {name=p224 lab=d3_5}
 T {RP: as RP0_0} 2670 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 2960 0 0 {name=C3_6 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 2960 0 0 {name=C3_6 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 2930 0 0 {name=p225 lab=res}
 C {lab_pin.sym} 3000 2990 0 0 {name=p226 lab=d3_6}
 T {C: unit, sized as C0_0} 3020 2940 0 0 0.2 0.2 {}
@@ -464,7 +464,7 @@ C {sg13g2_pr/rhigh.sym} 3150 3300 0 0 {name=RP3_6 w=0.5u l=100u model=rhigh body
 C {lab_pin.sym} 3150 3270 0 0 {name=p235 lab=off3}
 C {lab_pin.sym} 3150 3330 0 0 {name=p236 lab=d3_6}
 T {RP: as RP0_0} 3170 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 2960 0 0 {name=C3_7 model=cap_cmim w=4.69u l=4.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 2960 0 0 {name=C3_7 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 2930 0 0 {name=p237 lab=res}
 C {lab_pin.sym} 3500 2990 0 0 {name=p238 lab=d3_7}
 T {C: unit, sized as C0_0} 3520 2940 0 0 0.2 0.2 {}

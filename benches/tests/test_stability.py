@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benches.common import BenchError
-from benches.stability import loop_bound
+from benches.resonators import loop_bound, raised_code
+from benches.stability import far_supply, step_supply
 
 CELL = """.subckt antq_qcell res tap bias vdd vss
 XM1 vdd gate tap vss sg13_lv_nmos w=48u l=0.13u ng=24 m=1
@@ -21,7 +22,32 @@ def test_loop_bound_follows_the_capacitor_corner():
     assert loop_bound(CELL, "wcs") / loop_bound(CELL, "bcs") == pytest.approx(1.1 / 0.9)
 
 
+def test_loop_bound_sums_split_loop_capacitors():
+    split = CELL.replace("XC1 res loop cap_cmim w=60u l=60u m=1",
+                         "\n".join(f"XC1{k} res loop cap_cmim w=30u l=30u m=1" for k in "abcd"))
+    assert loop_bound(split, "typ") == pytest.approx(loop_bound(CELL, "typ"), rel=1e-9)
+
+
 @pytest.mark.parametrize("text", ["", CELL.replace("XC1", "XC9"), CELL.replace("antq_qcell", "other")])
 def test_loop_bound_without_the_loop_capacitor_fails(text):
     with pytest.raises(BenchError):
         loop_bound(text, "typ")
+
+
+@pytest.mark.parametrize("vdd, far", [(1.2, 1.32), (1.08, 1.32), (1.32, 1.08)])
+def test_supply_steps_to_the_far_end(vdd, far):
+    assert far_supply(vdd) == far
+
+
+def test_supply_step_times():
+    points, steps, stop = step_supply(1.08)
+    assert [volts for _, volts in points] == [1.08, 1.08, 1.32, 1.32, 1.08, 1.08]
+    assert steps == pytest.approx([11e-9, 162e-9])
+    assert stop == pytest.approx(312e-9)
+    # the second step starts only after the first one's judged window ends
+    assert points[3][0] >= steps[0] + 150e-9
+
+
+def test_code_plus_two_is_never_clamped():
+    assert raised_code(29) == 31
+    assert raised_code(30) is None

@@ -8,7 +8,8 @@ from trim.fixture import (FilterTester, ac_tones, filter_deck, hold_codes, refer
                           s_parameters, set_temperature)
 from trim.measure import MeasurementError
 from trim.procedure import SWEEP_TONES_HZ, trim_filter
-from trim.spice import NgspiceSession, SpiceError, analysis_temperatures, error_lines
+from trim import spice
+from trim.spice import NgspiceSession, SpiceError, analysis_temperatures, error_lines, ngspice_library
 
 ROOT = Path(__file__).resolve().parents[2]
 STANDIN_CELLS = ROOT / "tests" / "cases" / "trim_standin_cells.spice"
@@ -230,3 +231,29 @@ def test_cli_fails_without_its_environment(tmp_path):
     run = _run_cli(tmp_path, SIGNOFF_DIR="")
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+def test_library_from_the_environment(monkeypatch, tmp_path):
+    library = tmp_path / "libngspice.so"
+    library.write_bytes(b"")
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(library))
+    assert ngspice_library() == str(library)
+
+
+def test_made_up_library_path_fails_by_name(monkeypatch, tmp_path):
+    monkeypatch.setenv("NGSPICE_LIBRARY", str(tmp_path / "nowhere" / "libngspice.so"))
+    with pytest.raises(SpiceError, match="nowhere"):
+        ngspice_library()
+
+
+def test_library_from_the_loader_search(monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    monkeypatch.setattr(spice.ctypes.util, "find_library", lambda name: "libngspice.so.0" if name == "ngspice" else None)
+    assert ngspice_library() == "libngspice.so.0"
+
+
+def test_no_library_names_what_was_tried(monkeypatch):
+    monkeypatch.delenv("NGSPICE_LIBRARY", raising=False)
+    monkeypatch.setattr(spice.ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(SpiceError, match="NGSPICE_LIBRARY.*loader"):
+        ngspice_library()

@@ -39,3 +39,30 @@ With the switch gates driven straight from the local inverters, an off unit's Q 
 15, because the RF current through the off switch's gate capacitance returns through the
 inverter. A 130 kohm rhigh resistor in each gate feed brings it to about 60 (capacitor bank design
 note).
+
+## Drift between transients in one session
+
+The tone bench first ran its -30 dBm and -15 dBm tones one after the other in the trim's libngspice
+session. Three identical -30 dBm tones in one session at tt gave 7.68, 7.30 and 7.10 mV at rfout, and
+a `reset` between them gave yet another value, so most of the 0.43 dB (tt) and 0.67 dB (ff_cold)
+compression figures of the first cut was this drift and not the filter. AC runs in one session agree
+with a fresh deck, so the trim is not affected. Every transient now runs in a session of its own with
+the held codes: the tone bench loads a fresh deck for each tone, and repeats the -30 dBm tone at the
+end and fails when the two differ by more than 0.02 dB (`repeat_diff_db`). At tt the three tones now
+give -2.377, -2.377 and -2.377 dB, a drop of -0.0005 dB (`signoff sim signoff/antq.toml tone --corner tt`,
+schematic). The stability bench already ran each transient in its own session, and the filter bench
+runs only AC and noise.
+
+## Ringing judged on a loop that was still off
+
+The first stability bench powered the resonators up from 0 V and judged the ringing from 100 to
+300 ns. The loop gate settles through R1 and C1 with a time constant of 0.27 us at tt and 0.43 us
+at ss_cold, so in that window M1 was nearly off (0.05 V at 100 ns against 0.44 V settled at tt) and
+the row saw an unenhanced resonator. The bench now starts its transient from the operating point,
+steps the supply from the corner's value to the far end of the 1.08 to 1.32 V range and back, and
+judges 100 to 150 ns after each step. It prints both loop gates at the first step against their
+operating point and fails below 99 %, so an operating point that silently fell back to a
+transient is caught. A short power-up from 0 V stays as the start-up check of the bias: V(bias)
+must reach 90 % of its operating point within 1 us. The first try of that check allowed 50 ns and
+failed at 18 %, because the PMOS gate line of the DAC (36 gates of 2 x 4 um) charges from the 10 uA
+mirror in about 150 ns.
