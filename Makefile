@@ -1,18 +1,45 @@
 # antq build
 CELLS := antq_qcell antq_capbank antq_bias antq_jinv
+PYTHON ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := antq_qcell antq_capbank antq_bias antq_resonators antq_core
 XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test clean rolloff crossings
+.PHONY: all netlists layout test clean rolloff crossings zin-wide plots
 
-all: netlists
+all: netlists layout
 
-netlists: $(CELLS:%=build/xschem/%.spice)
+netlists: $(CELLS:%=build/xschem/%.spice) $(DRAWN:%=build/schematic/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) $(XSCHEM_FLAGS) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
+
+# the drawn cells' schematics for LVS: a leaf's netlist, or a level's leaves and its own subcircuit in one file
+build/schematic/%.spice: build/xschem/%.spice
+	@mkdir -p build/schematic
+	cp $< $@
+
+build/schematic/antq_resonators.spice: build/xschem/antq_qcell.spice build/xschem/antq_capbank.spice \
+    build/xschem/antq_bias.spice spice/antq_resonators.spice
+	@mkdir -p build/schematic
+	cat $^ > $@
+
+build/schematic/antq_core.spice: build/schematic/antq_resonators.spice build/xschem/antq_jinv.spice spice/antq_core.spice
+	@mkdir -p build/schematic
+	cat $^ > $@
+
+# the core drawn by one Magic script, then the resistor layers that Magic leaves out
+layout: $(DRAWN:%=build/gds/%.gds)
+
+$(DRAWN:%=build/gds/%.gds) &: $(wildcard layout/*.tcl) layout/fix_gds.py
+	@mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/antq_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "^antq_core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(DRAWN); do $(PYTHON) layout/fix_gds.py build/layout/$$cell.gds build/gds/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build
@@ -21,11 +48,13 @@ rolloff: build/xschem/antq_qcell.spice
 	python3 benches/rolloff.py | tee build/rolloff.md
 
 # The project's test command: unit tests, then the sign-off of every configuration.
-test: netlists
-	python3 -m pytest -q trim/tests benches/tests spice/tests
+test: netlists layout
+	python3 -m pytest -q trim/tests benches/tests spice/tests layout/tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -42,3 +71,19 @@ build/crossings/%.txt: netlists
 	samples=$$([ $$bench = dac ] || echo --samples 0); \
 	signoff sim benches/crossings.toml $$bench --corner $$corner $$samples --out build/crossings/$* > $@.part 2>&1 \
 	  && mv $@.part $@ || { cat $@.part; exit 1; }
+
+# Re(Zin) of each extracted resonator alone to 40 GHz at the two cold corners, once outside CI
+ZIN_WIDE_CORNERS := ss_cold ff_cold
+
+zin-wide: netlists layout
+	@mkdir -p build/zin_wide
+	for corner in $(ZIN_WIDE_CORNERS); do \
+	  signoff sim benches/zin_wide.toml zin_wide --corner $$corner --out build/zin_wide/$$corner \
+	    > build/zin_wide/$$corner.txt 2>&1 || { cat build/zin_wide/$$corner.txt; exit 1; }; \
+	done
+	@cat build/zin_wide/*.txt | grep -v '^Not a sign-off'
+
+# the layout plot in doc/img, committed with this generator
+plots: layout
+	@mkdir -p doc/img
+	$(PYTHON) layout/plot.py build/gds/antq_core.gds antq_core doc/img/antq_core.png 700

@@ -55,16 +55,16 @@ def loop_gates(corner):
     return ("v(xres.xq1.gate)", "v(xres.xq2.gate)")
 
 
-def least_re_zin(corner, fc, bc):
-    """Least Re(Zin) at res1 and at res2, each driven alone, and the loop gates' operating
-    point, from one session with every analysis in AC or OP."""
+def least_re_zin(corner, fc, bc, stop_hz=10e9):
+    """Least Re(Zin) from 0.1 GHz to `stop_hz` at res1 and at res2, each driven alone, and the
+    loop gates' operating point, from one session with every analysis in AC or OP."""
     with NgspiceSession(resonators_deck(corner, fc, bc, ac=True), corner.workdir,
                         corner.workdir / "zin.log") as session:
         worst = []
         for drive, quiet, node in (("Iin1", "Iin2", "res1"), ("Iin2", "Iin1", "res2")):
             session.command(f"alter {drive} acmag=1")
             session.command(f"alter {quiet} acmag=0")
-            session.command("ac dec 400 0.1g 10g")
+            session.command(f"ac dec 400 0.1g {stop_hz:.6g}")
             worst.append(least_real(session.vector("frequency").real, session.vector(f"v({node})")))
             session.command("destroy all")
         session.command("op")
@@ -89,7 +89,7 @@ def loop_bound(netlist_text, cap_corner):
     """C(R1+R2)/(M+L2) of the stability bound, from the cell's loop capacitors and the
     inductor model's own parameters."""
     cell = re.search(r"^\.subckt antq_qcell .*?^\.ends", netlist_text, flags=re.M | re.S | re.I)
-    loops = cell and re.findall(r"^XC1\w* res loop cap_cmim w=([\d.]+)u l=([\d.]+)u", cell.group(0), flags=re.M)
+    loops = cell and re.findall(r"^XC1\w* res \w+ cap_cmim w=([\d.]+)u l=([\d.]+)u", cell.group(0), flags=re.M)
     inductor = (ROOT / "spice/ind_tapped.spice").read_text()
     params = dict(re.findall(r"(\w+)=([\d.]+[a-z]*)", re.search(r"^\.param (.*)$", inductor, flags=re.M).group(1)))
     if not loops or not {"lhalf", "qhalf", "fq", "kcouple"} <= params.keys():

@@ -8,9 +8,7 @@ xbank1 res1 fc0 fc1 fc2 fc3 vdd vss antq_capbank
 xbank2 res2 fc0 fc1 fc2 fc3 vdd vss antq_capbank
 xdac iref bc0 bc1 bc2 bc3 bc4 bias vdd vss antq_bias
 
-* supply decoupling, 4 x 2.5 pF
-xdec1 vdd vss cap_cmim w=40.8u l=40.8u m=1
-xdec2 vdd vss cap_cmim w=40.8u l=40.8u m=1
-xdec3 vdd vss cap_cmim w=40.8u l=40.8u m=1
-xdec4 vdd vss cap_cmim w=40.8u l=40.8u m=1
+* supply decoupling beside the DAC, 2 x 1.95 pF
+xdec1 vdd vss cap_cmim w=55u l=23.6u m=1
+xdec2 vdd vss cap_cmim w=55u l=23.6u m=1
 .ends antq_resonators

@@ -102,15 +102,6 @@ C {lab_pin.sym} 1420 -430 0 1 {name=p49 lab=bias}
 C {lab_pin.sym} 1380 -400 0 0 {name=p50 lab=bias}
 C {lab_pin.sym} 1420 -370 0 1 {name=p51 lab=vss}
 C {lab_pin.sym} 1420 -400 0 1 {name=p52 lab=vss}
-C {capa.sym} 1800 -400 0 0 {name=C1 m=1 value=10f}
-C {lab_pin.sym} 1800 -430 0 0 {name=p53 lab=bias}
-C {lab_pin.sym} 1800 -370 0 0 {name=p54 lab=vss}
-T {bias: summing bus along the array and the run to the replica,
-about 10 fF} 1840 -420 0 0 0.2 0.2 {}
-C {capa.sym} 2500 -400 0 0 {name=C2 m=1 value=5f}
-C {lab_pin.sym} 2500 -430 0 0 {name=p55 lab=pgate}
-C {lab_pin.sym} 2500 -370 0 0 {name=p56 lab=vss}
-T {pgate: gate line along 36 units, about 5 fF} 2540 -420 0 0 0.2 0.2 {}
 T {MIP0 MIN0: inverter for the bit-0 switch gates, small since it
 is static} -700 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 0 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

@@ -4,14 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {CF: 0.52 pF places the trimmed 3-dB midpoint at 2.44 GHz near code 7.5 at tt} -460 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CF model=cap_cmim w=17.95u l=17.95u m=1 spiceprefix=X}
+T {CF: 0.44 pF places the trimmed 3-dB midpoint at 2.44 GHz inside the code range at every corner} -460 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CF model=cap_cmim w=17.2u l=17.2u m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -230 0 0 {name=p1 lab=res}
 C {lab_pin.sym} -400 -170 0 0 {name=p2 lab=vss}
-T {CWR: 25 fF estimate, TopMetal1 strap from port over CF and 15 units} -460 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 -40 0 0 {name=CWR m=1 value=25f}
-C {lab_pin.sym} -400 -70 0 0 {name=p3 lab=res}
-C {lab_pin.sym} -400 -10 0 0 {name=p4 lab=vss}
 T {MPOFF, MNOFF, MPON, MNON: 1u and 0.5u at Lmin, static, they drive only rhigh} -760 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 300 0 0 {name=MPOFF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,11 +40,7 @@ C {lab_pin.sym} -480 400 0 1 {name=p20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C0_0 model=cap_cmim w=5.0u l=5.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=p21 lab=res}
 C {lab_pin.sym} 0 290 0 0 {name=p22 lab=d0_0}
-T {C: 4.69 um square, 33.7 fF, so the step is 24 fF after the off switch} 20 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 340 0 0 {name=CW0_0 m=1 value=2f}
-C {lab_pin.sym} 150 310 0 0 {name=p23 lab=d0_0}
-C {lab_pin.sym} 150 370 0 0 {name=p24 lab=vss}
-T {CW: 2 fF estimate, bottom plate and via stack to the drain} 170 320 0 0 0.2 0.2 {}
+T {C: 5.0 um square, 37.5 fF, so the step is about 26 fF after the off switch and the drain wiring} 20 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M0_0 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -98,10 +90,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=C1_0 model=cap_cmim w=5.0u l=5.0u m=
 C {lab_pin.sym} 0 1130 0 0 {name=p49 lab=res}
 C {lab_pin.sym} 0 1190 0 0 {name=p50 lab=d1_0}
 T {C: unit, sized as C0_0} 20 1140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 1240 0 0 {name=CW1_0 m=1 value=2f}
-C {lab_pin.sym} 150 1210 0 0 {name=p51 lab=d1_0}
-C {lab_pin.sym} 150 1270 0 0 {name=p52 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 170 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=M1_0 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -122,10 +110,6 @@ C {sg13g2_pr/cap_cmim.sym} 500 1160 0 0 {name=C1_1 model=cap_cmim w=5.0u l=5.0u 
 C {lab_pin.sym} 500 1130 0 0 {name=p61 lab=res}
 C {lab_pin.sym} 500 1190 0 0 {name=p62 lab=d1_1}
 T {C: unit, sized as C0_0} 520 1140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 1240 0 0 {name=CW1_1 m=1 value=2f}
-C {lab_pin.sym} 650 1210 0 0 {name=p63 lab=d1_1}
-C {lab_pin.sym} 650 1270 0 0 {name=p64 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 670 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=M1_1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -175,10 +159,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 2060 0 0 {name=C2_0 model=cap_cmim w=5.0u l=5.0u m=
 C {lab_pin.sym} 0 2030 0 0 {name=p89 lab=res}
 C {lab_pin.sym} 0 2090 0 0 {name=p90 lab=d2_0}
 T {C: unit, sized as C0_0} 20 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 2140 0 0 {name=CW2_0 m=1 value=2f}
-C {lab_pin.sym} 150 2110 0 0 {name=p91 lab=d2_0}
-C {lab_pin.sym} 150 2170 0 0 {name=p92 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 170 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M2_0 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -199,10 +179,6 @@ C {sg13g2_pr/cap_cmim.sym} 500 2060 0 0 {name=C2_1 model=cap_cmim w=5.0u l=5.0u 
 C {lab_pin.sym} 500 2030 0 0 {name=p101 lab=res}
 C {lab_pin.sym} 500 2090 0 0 {name=p102 lab=d2_1}
 T {C: unit, sized as C0_0} 520 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 2140 0 0 {name=CW2_1 m=1 value=2f}
-C {lab_pin.sym} 650 2110 0 0 {name=p103 lab=d2_1}
-C {lab_pin.sym} 650 2170 0 0 {name=p104 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 670 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2250 0 0 {name=M2_1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -223,10 +199,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 2060 0 0 {name=C2_2 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 1000 2030 0 0 {name=p113 lab=res}
 C {lab_pin.sym} 1000 2090 0 0 {name=p114 lab=d2_2}
 T {C: unit, sized as C0_0} 1020 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1150 2140 0 0 {name=CW2_2 m=1 value=2f}
-C {lab_pin.sym} 1150 2110 0 0 {name=p115 lab=d2_2}
-C {lab_pin.sym} 1150 2170 0 0 {name=p116 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 1170 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2250 0 0 {name=M2_2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -247,10 +219,6 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2060 0 0 {name=C2_3 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 1500 2030 0 0 {name=p125 lab=res}
 C {lab_pin.sym} 1500 2090 0 0 {name=p126 lab=d2_3}
 T {C: unit, sized as C0_0} 1520 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1650 2140 0 0 {name=CW2_3 m=1 value=2f}
-C {lab_pin.sym} 1650 2110 0 0 {name=p127 lab=d2_3}
-C {lab_pin.sym} 1650 2170 0 0 {name=p128 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 1670 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2250 0 0 {name=M2_3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -300,10 +268,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 2960 0 0 {name=C3_0 model=cap_cmim w=5.0u l=5.0u m=
 C {lab_pin.sym} 0 2930 0 0 {name=p153 lab=res}
 C {lab_pin.sym} 0 2990 0 0 {name=p154 lab=d3_0}
 T {C: unit, sized as C0_0} 20 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 3040 0 0 {name=CW3_0 m=1 value=2f}
-C {lab_pin.sym} 150 3010 0 0 {name=p155 lab=d3_0}
-C {lab_pin.sym} 150 3070 0 0 {name=p156 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 170 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3150 0 0 {name=M3_0 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -324,10 +288,6 @@ C {sg13g2_pr/cap_cmim.sym} 500 2960 0 0 {name=C3_1 model=cap_cmim w=5.0u l=5.0u 
 C {lab_pin.sym} 500 2930 0 0 {name=p165 lab=res}
 C {lab_pin.sym} 500 2990 0 0 {name=p166 lab=d3_1}
 T {C: unit, sized as C0_0} 520 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 3040 0 0 {name=CW3_1 m=1 value=2f}
-C {lab_pin.sym} 650 3010 0 0 {name=p167 lab=d3_1}
-C {lab_pin.sym} 650 3070 0 0 {name=p168 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 670 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 3150 0 0 {name=M3_1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -348,10 +308,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 2960 0 0 {name=C3_2 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 1000 2930 0 0 {name=p177 lab=res}
 C {lab_pin.sym} 1000 2990 0 0 {name=p178 lab=d3_2}
 T {C: unit, sized as C0_0} 1020 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1150 3040 0 0 {name=CW3_2 m=1 value=2f}
-C {lab_pin.sym} 1150 3010 0 0 {name=p179 lab=d3_2}
-C {lab_pin.sym} 1150 3070 0 0 {name=p180 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 1170 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3150 0 0 {name=M3_2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -372,10 +328,6 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2960 0 0 {name=C3_3 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 1500 2930 0 0 {name=p189 lab=res}
 C {lab_pin.sym} 1500 2990 0 0 {name=p190 lab=d3_3}
 T {C: unit, sized as C0_0} 1520 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1650 3040 0 0 {name=CW3_3 m=1 value=2f}
-C {lab_pin.sym} 1650 3010 0 0 {name=p191 lab=d3_3}
-C {lab_pin.sym} 1650 3070 0 0 {name=p192 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 1670 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3150 0 0 {name=M3_3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -396,10 +348,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2960 0 0 {name=C3_4 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 2000 2930 0 0 {name=p201 lab=res}
 C {lab_pin.sym} 2000 2990 0 0 {name=p202 lab=d3_4}
 T {C: unit, sized as C0_0} 2020 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2150 3040 0 0 {name=CW3_4 m=1 value=2f}
-C {lab_pin.sym} 2150 3010 0 0 {name=p203 lab=d3_4}
-C {lab_pin.sym} 2150 3070 0 0 {name=p204 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 2170 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3150 0 0 {name=M3_4 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -420,10 +368,6 @@ C {sg13g2_pr/cap_cmim.sym} 2500 2960 0 0 {name=C3_5 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 2500 2930 0 0 {name=p213 lab=res}
 C {lab_pin.sym} 2500 2990 0 0 {name=p214 lab=d3_5}
 T {C: unit, sized as C0_0} 2520 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2650 3040 0 0 {name=CW3_5 m=1 value=2f}
-C {lab_pin.sym} 2650 3010 0 0 {name=p215 lab=d3_5}
-C {lab_pin.sym} 2650 3070 0 0 {name=p216 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 2670 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3150 0 0 {name=M3_5 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -444,10 +388,6 @@ C {sg13g2_pr/cap_cmim.sym} 3000 2960 0 0 {name=C3_6 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 3000 2930 0 0 {name=p225 lab=res}
 C {lab_pin.sym} 3000 2990 0 0 {name=p226 lab=d3_6}
 T {C: unit, sized as C0_0} 3020 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3150 3040 0 0 {name=CW3_6 m=1 value=2f}
-C {lab_pin.sym} 3150 3010 0 0 {name=p227 lab=d3_6}
-C {lab_pin.sym} 3150 3070 0 0 {name=p228 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 3170 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3150 0 0 {name=M3_6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -468,10 +408,6 @@ C {sg13g2_pr/cap_cmim.sym} 3500 2960 0 0 {name=C3_7 model=cap_cmim w=5.0u l=5.0u
 C {lab_pin.sym} 3500 2930 0 0 {name=p237 lab=res}
 C {lab_pin.sym} 3500 2990 0 0 {name=p238 lab=d3_7}
 T {C: unit, sized as C0_0} 3520 2940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3650 3040 0 0 {name=CW3_7 m=1 value=2f}
-C {lab_pin.sym} 3650 3010 0 0 {name=p239 lab=d3_7}
-C {lab_pin.sym} 3650 3070 0 0 {name=p240 lab=vss}
-T {CW: 2 fF estimate, as CW0_0} 3670 3020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 3150 0 0 {name=M3_7 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

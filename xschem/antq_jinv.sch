@@ -18,19 +18,6 @@ C {lab_pin.sym} 300 30 0 0 {name=p6 lab=res1}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C23 model=cap_cmim w=23.8u l=23.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=p7 lab=res2}
 C {lab_pin.sym} 400 30 0 0 {name=p8 lab=rfout}
-T {estimated bottom-plate loads to substrate until drawn: 7 fF for a 23.8 um plate, 2.2 fF for a 11.88 um plate} 0 100 0 0 0.2 0.2 {}
-C {capa.sym} 0 180 0 0 {name=CW01 value=7f m=1 device="wire load"}
-C {lab_pin.sym} 0 150 0 0 {name=p11 lab=rfin}
-C {lab_pin.sym} 0 210 0 0 {name=p12 lab=0}
-C {capa.sym} 200 180 0 0 {name=CW12A value=2.2f m=1 device="wire load"}
-C {lab_pin.sym} 200 150 0 0 {name=p13 lab=res2}
-C {lab_pin.sym} 200 210 0 0 {name=p14 lab=0}
-C {capa.sym} 300 180 0 0 {name=CW12B value=2.2f m=1 device="wire load"}
-C {lab_pin.sym} 300 150 0 0 {name=p15 lab=res1}
-C {lab_pin.sym} 300 210 0 0 {name=p16 lab=0}
-C {capa.sym} 400 180 0 0 {name=CW23 value=7f m=1 device="wire load"}
-C {lab_pin.sym} 400 150 0 0 {name=p17 lab=rfout}
-C {lab_pin.sym} 400 210 0 0 {name=p18 lab=0}
 C {iopin.sym} 600 -200 0 0 {name=p21 lab=rfin}
 C {iopin.sym} 600 -180 0 0 {name=p22 lab=res1}
 C {iopin.sym} 600 -160 0 0 {name=p23 lab=res2}

@@ -29,19 +29,6 @@ T {local decoupling of the drain, 2 pF} 800 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 0 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 850 -30 0 0 {name=p11 lab=vdd}
 C {lab_pin.sym} 850 30 0 0 {name=p12 lab=vss}
-T {estimated wire loads: 15 fF on res and tap, 5 fF on the gate nodes} 0 160 0 0 0.2 0.2 {}
-C {capa.sym} 0 240 0 0 {name=C3 value=15f m=1 device="wire load" spiceprefix=""}
-C {lab_pin.sym} 0 210 0 0 {name=p13 lab=res}
-C {lab_pin.sym} 0 270 0 0 {name=p14 lab=vss}
-C {capa.sym} 150 240 0 0 {name=C4 value=15f m=1 device="wire load"}
-C {lab_pin.sym} 150 210 0 0 {name=p15 lab=tap}
-C {lab_pin.sym} 150 270 0 0 {name=p16 lab=vss}
-C {capa.sym} 300 240 0 0 {name=C5 value=5f m=1 device="wire load"}
-C {lab_pin.sym} 300 210 0 0 {name=p17 lab=loop}
-C {lab_pin.sym} 300 270 0 0 {name=p18 lab=vss}
-C {capa.sym} 450 240 0 0 {name=C6 value=5f m=1 device="wire load"}
-C {lab_pin.sym} 450 210 0 0 {name=p19 lab=gate}
-C {lab_pin.sym} 450 270 0 0 {name=p20 lab=vss}
 C {iopin.sym} 1000 -200 0 0 {name=p21 lab=res}
 C {iopin.sym} 1000 -180 0 0 {name=p22 lab=tap}
 C {iopin.sym} 1000 -160 0 0 {name=p23 lab=bias}

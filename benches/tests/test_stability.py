@@ -28,6 +28,11 @@ def test_loop_bound_sums_split_loop_capacitors():
     assert loop_bound(split, "typ") == pytest.approx(loop_bound(CELL, "typ"), rel=1e-9)
 
 
+def test_loop_bound_reads_the_capacitor_whatever_its_lower_net():
+    renamed = CELL.replace("XC1 res loop", "XC1 res gate")
+    assert loop_bound(renamed, "typ") == pytest.approx(loop_bound(CELL, "typ"), rel=1e-9)
+
+
 @pytest.mark.parametrize("text", ["", CELL.replace("XC1", "XC9"), CELL.replace("antq_qcell", "other")])
 def test_loop_bound_without_the_loop_capacitor_fails(text):
     with pytest.raises(BenchError):

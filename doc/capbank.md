@@ -29,8 +29,8 @@ every corner.
 
 | device | size | value at tt | reason |
 |---|---|---|---|
-| CF | cap_cmim 18.53 x 18.53 um | 0.52 pF | places the trimmed 3-dB midpoint at 2.44 GHz near code 8 at tt |
-| C | cap_cmim 4.69 x 4.69 um | 33.7 fF | gives a 24.0 fF step once the off switch's series capacitance is taken off |
+| CF | cap_cmim 17.2 x 17.2 um | 0.44 pF | places the trimmed 3-dB midpoint at 2.44 GHz near code 7 at tt on the extracted core |
+| C | cap_cmim 5.0 x 5.0 um | 37.5 fF | gives a 26.4 fF step on the drawn bank once the off switch's series capacitance is taken off |
 | M | sg13_lv_nmos W 16 um, L 0.13 um, ng 2 | about 40 ohm on | see below; ng = 2 puts the drain on the shared inner diffusion, which nearly halves its junction area |
 | RG | rhigh 0.5 x 40 um | 130 kohm | gate feed, lets the gate float at RF |
 | RP | rhigh 0.5 x 100 um | 324 kohm | pull-up of the drain from off<b> |
@@ -69,11 +69,23 @@ Cgd in series with Cgs and much of the drain node is RP and wiring. The switch i
 width that keeps a connected unit at Q 30 or more at the slow hot corner. The bank's own Q is much higher
 than the unit's, because CF carries most of the capacitance.
 
-### Wire loads
+### Layout
 
-Until the bank is drawn, its schematic carries estimated wire loads as plain capacitors: 2 fF on
-every unit's drain (bottom plate and via stack down to the switch) and 25 fF on res (the strap over
-CF and the 15 units). The drawn block drops them.
+The bank is drawn by layout/antq_capbank.tcl, 59.7 x 109 um. Eight tiles at a 7.2 um pitch hold two
+units each, and their MIMs form two rows at the top, over the switches and the top ends of the RP
+resistors. The rows are interleaved by bit (3 2 3 1 3 2 3 0 above and 3 2 3 1 3 2 3 below, with
+the empty slot mirroring the LSB unit), all in one orientation. CF hangs below the MIM rows, under
+the TopMetal2 plane of res, which ends in the res pin at the top edge. RP and RG are straight
+rhigh bars in full-height columns, because the generator's bent form draws SalBlock onto the end
+contacts.
+
+Neighbouring drains first coupled by about 0.35 fF each, so the step depended on the code (27.0
+to 28.5 fF). A vss mesh on Metal5 around every bottom plate and vss Metal2 bars over the switch
+drains brought the spread to 0.23 fF, at a cost of about 4 % of the range. The Metal5 and
+TopMetal1 sheets are cut into strips of less than 30 um, which the kit's slit rule (Slt.c) needs.
+
+The extraction puts about 7.1 fF on each drain (the first cut's schematic carried an estimate of
+2 fF) and 23 fF on res (estimate 25 fF). The schematic no longer carries these estimates.
 
 ## Results
 
@@ -97,7 +109,21 @@ Schematic figures of the bank as first sized, with CF at 0.58 pF, from that comm
 | ff_cold (1.32 V, -20 C, cap bcs) | 685.3 fF | 854.2 fF | 1002.1 fF | 21.10 to 21.12 fF | 231 | 167 | 144 | 144 |
 | ss_hot (1.08 V, 85 C, cap wcs) | 812.5 fF | 1027.7 fF | 1215.9 fF | 26.88 to 26.90 fF | 303 | 101 | 73 | 73 |
 
-The range from code 0 to 15 is 360 fF at tt. The least Q is always at code 15. When the whole
+The bank as built now (5.0 um units, CF 17.2 um), schematic against extracted at tt, from
+`signoff sim signoff/antq.toml capbank --corner tt --schematic` and the same command without
+`--schematic`:
+
+| netlist | C code 0 | C code 8 | C code 15 | step min to max | q_min |
+|---|---|---|---|---|---|
+| schematic, no wire loads | 580.5 fF | 815.2 fF | 1020.6 fF | 29.32 to 29.34 fF | 79.1 |
+| extracted | 646.6 fF | 858.7 fF | 1043.9 fF | 26.35 to 26.58 fF | 78.8 |
+
+The wiring adds 66 fF at code 0 and takes the range from 440 to 397 fF. The drawn core's own
+wiring on res lowered the whole band, so CF was cut from 17.95 to 17.2 um to bring the trimmed
+code back to 7 at tt (it had fallen to 6, with code 3 at the slow corners). The extraction holds
+capacitance only, so the metal's resistance in the res and vss paths is not in q_min.
+
+For the first sizing below, the range from code 0 to 15 was 360 fF at tt. The least Q is always at code 15. When the whole
 filter was centred, CF was cut to 0.52 pF, which moves every capacitance down by about 60 fF and
 leaves the steps as they were (tt: 688.8, 880.8 and 1048.9 fF at codes 0, 8 and 15, q_min 104,
 from `signoff sim signoff/antq.toml capbank --corner tt`).
@@ -135,7 +161,7 @@ drain never acts as a source) and the gate stays well below threshold.
 
 ## Not done
 
-- No mismatch runs, no layout, and the wire loads are estimates.
+- No mismatch runs of the bank alone.
 - The bench is not a locked row, and its swing check prints figures without a limit.
 - The switch-width table comes from a one-unit deck that is not kept in the project.
 - Only the off switches are checked in transient. A connected unit's drain swings by a few tens

@@ -66,3 +66,31 @@ transient is caught. A short power-up from 0 V stays as the start-up check of th
 must reach 90 % of its operating point within 1 us. The first try of that check allowed 50 ns and
 failed at 18 %, because the PMOS gate line of the DAC (36 gates of 2 x 4 um) charges from the 10 uA
 mirror in about 150 ns.
+
+## Resistors lost in the assembled core
+
+Each leaf passed LVS on its own, but antq_resonators first extracted with no rhigh and no rppd at
+all. When Magic writes a resistor cell as part of a larger hierarchy it leaves out the cell's pSD,
+which it does write when the leaf is the top cell, and without pSD the GDS reader no longer sees a
+resistor. layout/fix_gds.py already added the EXTBlock and rhigh's nSD that Magic never writes. It
+now also draws the pSD itself, as the kit's PCell does (body and heads grown by 0.18 um), and takes
+EXTBlock and nSD from that. On the qcell written alone the redrawn layers equal Magic's own.
+
+## Metal2 notch between the bank and the qcell
+
+The bank's ring via at its edge sat 0.15 um from the qcell's Metal2 vss strap where the two cells
+abut, which failed M2.b. Both shapes are vss, so the core fills the gap with Metal2.
+
+## Drain coupling in the bank
+
+In the first drawn bank neighbouring drains coupled by about 0.35 fF each, so a unit's step
+depended on which neighbours were on (27.0 to 28.5 fF). A vss mesh on Metal5 around every bottom
+plate and vss Metal2 bars over the switch drains bring the spread to 0.23 fF, for about 4 % of the
+range. The full-width vss sheets then failed the slit rule (Slt.c), so they are cut into strips of
+less than 30 um.
+
+## Lost net names in the extracted bank
+
+The capacitor bank bench probes a unit's drain and gate by name, and the extraction of
+interchangeable units first gave them generated names, so the probes failed. The d, g, on and off
+nets carry labels in the layout, so the extraction keeps the schematic's names.

@@ -45,7 +45,7 @@ The loop capacitor alone goes negative from about 3.5 GHz on, as the hand model 
 resistor forms a pole with the gate capacitance of M1, so the injected current lags and falls
 above the pole. With 24 fingers of 2 um (Cgs near 60 fF) a 350 ohm rppd resistor puts that pole
 near 6 GHz and keeps Re(Zin) positive to 10 GHz with margin, at the cost of about 100 uA more
-current than the loop capacitor alone. The reviewers' 1.2 kohm with a smaller M1 also works but
+current than the loop capacitor alone. A 1.2 kohm gate resistor with a smaller M1 also works but
 needs almost 1 mA, over the 0.8 mA budget. The RC snubber on `res` is cheaper in current, but it
 adds 0.16 mS of loss in band that the cell must cancel first, and its margin is smaller. The tap
 capacitor only just reaches zero. We chose the 350 ohm gate resistor.

@@ -1,0 +1,72 @@
+# antq core layout
+
+The core is everything of the filter but its two tapped inductors: both Q-enhancement cells, both
+banks, the bias DAC, the supply decoupling and the J-inverter's coupling capacitors. It measures
+263.4 x 172.2 um (0.0454 mm^2, against a budget of 0.06 mm^2) and is drawn in Magic by
+layout/antq_core.tcl, which places the kit's own device generators and paints the wires between
+them. `make layout` runs it and writes one GDS per cell into build/gds. A plot of it is in
+doc/img/antq_core.png, made by layout/plot.py.
+
+![antq core](img/antq_core.png)
+
+## Cells
+
+| cell | drawn by | size (um) | contents |
+|---|---|---|---|
+| antq_qcell | layout/antq_qcell.tcl | 72 x 109 | M1 (24 fingers), C1 (one 60 x 60 um MIM), C2, R1, R2 |
+| antq_capbank | layout/antq_capbank.tcl | 59.7 x 109 | CF, 15 units in two interleaved rows, 8 inverters |
+| antq_bias | layout/antq_bias.tcl | 124 x 24.2 | 31 DAC units and 4 reference units in one row, the mirror, the replica of M1 |
+| antq_resonators | layout/antq_core.tcl | 263.4 x 172.2 | two qcells, two banks, the DAC, the decoupling, every route |
+| antq_core | layout/antq_core.tcl | 263.4 x 172.2 | antq_resonators with C01, C12A, C12B and C23 |
+
+antq_resonators is the core with only the three coupling capacitors left out and all of its
+routing kept, so that each resonator can be tested alone with its own wiring. antq_core is
+antq_resonators and the capacitors, and nothing else.
+
+## Floorplan
+
+The two resonators are mirror images about the vertical centre line. Each half holds a qcell at
+the outside and its bank towards the centre, and the banks abut on the centre line. In the qcell
+the tap column runs up the outer edge and res comes out of C1's top plate 22 um further in, so the
+tap and res routes never cross.
+
+| band (y, um) | contents |
+|---|---|
+| 0 to 24.2 | the DAC at the centre, a 55 x 23.6 um decoupling MIM on either side, the vss strap along the bottom edge |
+| 24.2 to 31.2 | channel: the frequency code on four Metal2 tracks, the bias route on Metal5 |
+| 31.2 to 140.2 | the row: qcell1, bank1, bank2, qcell2, sharing a vss strap (Metal1 to Metal3) and a vdd strap (Metal2, Metal3) along its bottom |
+| 140.2 to 172.2 | res bars on TopMetal2, C01 and C23 at the ports, the two halves of C12 at the centre, the pins |
+
+res runs on TopMetal2 from the qcell's column over the bank (whose own TopMetal2 plane meets it
+at the bank's top edge) to a short spur at the centre. The halves of C12 sit between the two
+spurs, one above the other. C12A has its top plate on res1's spur and its bottom plate (Metal5)
+stacked up to res2's spur, and C12B is the same turned round, so each resonator carries exactly
+one bottom plate. C01 and C23 hang their top plates from the res bars, and their bottom plates
+rise to the rfin and rfout pins, on the port side.
+
+The DAC's bias output leaves the middle of its top strap and runs on Metal5 to both qcells, with
+equal lengths either way. Each decoupling MIM has a vdd column on Metal4 at the core's edge that
+lands on the qcell's vdd strap, and a vss riser on Metal3 that joins the bottom strap to the
+row's vss strap. The DAC takes vdd from the end of its rail to the left column on Metal2.
+
+## Pins
+
+| pin | layer | edge |
+|---|---|---|
+| res1, tap1, res2, tap2 | TopMetal2, 10 and 6 um wide | top |
+| rfin, rfout | TopMetal2, 10 um wide | top |
+| iref, bc0 to bc4 | Metal2 | bottom, at the DAC |
+| fc0 to fc3 | Metal2 | left |
+| vdd, vss | Metal3 | left, on the row's straps; vss also along the bottom |
+
+## Checks
+
+Each cell passes the kit's KLayout DRC and LVS against its schematic in its own configuration:
+antq_core (signoff/antq_core.toml), antq_resonators (signoff/antq_resonators.toml), antq_bias and
+antq_qcell (signoff/antq_bias.toml). The bank is checked where it is used, inside the two levels
+above. Every bench of signoff/antq.toml simulates Magic's extraction with capacitance only, so
+the metal's resistance is not in any figure.
+
+Magic leaves three things out of the GDS of a resistor that layout/fix_gds.py puts back: the
+EXTBlock of rppd and rhigh, rhigh's nSD, and, where a resistor cell is written as part of a larger
+hierarchy, its pSD. The last one is described in the design failures note.
