@@ -72,10 +72,11 @@ carries and the test or run that checks it.
        bench that assembles separate cells misses the core's own routing at ``res``, ``tap``,
        ``bias`` and the supplies, and could pass while the routed core is unstable.
      - The core is split into ``antq_resonators`` (both cells, both banks, the DAC and the
-       decoupling, with all their wiring) and the J-inverter, and the stability bench runs on
-       ``antq_resonators``. The layout script must draw and extract ``antq_resonators`` as a
-       cell of its own, and the stability bench must run on that extraction.
-     - stability bench on the schematic now; the layout part is on the pending list
+       decoupling, with all their wiring) and the J-inverter. The layout script draws
+       ``antq_resonators`` as a cell of its own and ``antq_core`` from it, and the stability
+       and zin benches run on the extraction of ``antq_resonators``.
+     - stability bench in signoff/antq.toml and zin bench in signoff/antq_resonators.toml, on
+       the extraction
    * - S2
      - high
      - A model that trims itself stops at its own code, where its error against the
@@ -119,7 +120,8 @@ carries and the test or run that checks it.
      - The schematic span was 301.6 MHz at ff_cold, where best-case MIMs shrink every step, and
        the bottom plates of the coupling capacitors on res would take it under 300 MHz.
      - The bank unit grew from 4.69 to 5.0 um and CF shrank from 18.53 to 17.95 um, which keeps
-       the trimmed code near mid-scale. C01 and C23 have their bottom plates on the ports, and C12
+       the trimmed code near mid-scale. On the extraction CF shrank again to 17.2 um, because
+       the drawn wiring lowered the band. C01 and C23 have their bottom plates on the ports, and C12
        is two halves of opposite orientation, in the schematic and the layout.
      - filter bench, ``tuning_span`` on the extraction; schematic span in the capacitor bank
        design note

@@ -21,54 +21,70 @@ DAC biases both cells. A production trim at 27 C and 1.2 V sets the codes, which
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/antq.toml`
-in a CI run of `.ci/run` in a clean clone (2026-12-22). Each is the worst over the four corners
-(tt; ss_hot and ss_cold at 1.08 V with worst-case passives; ff_cold at 1.32 V with best-case passives),
-after the trim at 27 C and 1.2 V with the codes held.
+Every figure below comes from the extracted core (Magic, capacitance only) with the lumped
+inductors outside it, from `signoff run signoff/antq.toml` in the CI run of `.ci/run` on a clean
+clone (2026-12-23). Each is the worst over the four corners (tt; ss_hot and ss_cold at 1.08 V with
+worst-case passives; ff_cold at 1.32 V with best-case passives), after the trim at 27 C and 1.2 V
+with the codes held.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| centre frequency | 2410 to 2470 MHz | 2449.1 MHz | ss_cold | met |
-| 3-dB bandwidth | at least 450 MHz | 748.7 MHz | ff_cold | met |
-| insertion loss at 2.44 GHz | at most 3.5 dB | 2.45 dB | ss_cold | met |
-| worst S11, 2.40 to 2.48 GHz | at most -9 dB | -13.0 dB | ss_hot | met |
-| insertion loss, 10 mismatch samples at tt | at most 3.5 dB | 2.31 dB | tt sample 8 | met |
-| worst S11, 10 mismatch samples at tt | at most -9 dB | -14.5 dB | tt sample 6 | met |
-| least Re(Zin) of each resonator alone at trim code + 2, 0.1 to 10 GHz | at least 0 ohm | 0.81 ohm | ss_cold | met |
-| ringing after a supply step, beyond 100 ns | at most 1 mV | 1.1e-6 mV | ss_hot | met |
-| gain drop at -15 dBm, transient | at most 1 dB | 0.67 dB | ff_cold | met |
-| bias-DAC worst DNL, 30 samples at each corner | at most 0.5 LSB | 0.066 LSB | ss_cold sample 9 | met |
-| supply power at tt | at most 3 mW | 0.44 mW | tt | met |
-| 2.44 GHz tone gain at tt, transient | at least -3.5 dB | -2.29 dB | tt | met |
-| 2.44 GHz tone gain, transient | at least -3.5 dB | -2.46 dB | ss_cold | met |
-| model against transistors | at most 0.5 dB | none | | pending: no model yet |
-| noise figure, from .noise (stretch) | at most 9 dB | 4.60 dB | ff_cold | met |
-| rejection at 1.5 GHz (stretch) | at least 15 dB | 23.2 dB | ss_hot | met |
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| centre frequency | 2410 to 2470 MHz | 2430.1 MHz | ss_hot | extracted | met |
+| 3-dB bandwidth | at least 450 MHz | 762.7 MHz | ff_cold | extracted | met |
+| insertion loss at 2.44 GHz | at most 3.5 dB | 2.45 dB | ss_cold | extracted | met |
+| worst S11, 2.40 to 2.48 GHz | at most -9 dB | -12.6 dB | ss_hot | extracted | met |
+| span of the 3-dB midpoint, code 0 to 15 | at least 300 MHz | 320.8 MHz | ff_cold | extracted | met |
+| insertion loss, 10 mismatch samples at tt | at most 3.5 dB | 2.29 dB | tt sample 8 | extracted | met |
+| worst S11, 10 mismatch samples at tt | at most -9 dB | -15.0 dB | tt sample 6 | extracted | met |
+| least Re(Zin) of each resonator alone at trim code + 2, 0.1 to 10 GHz | at least 0 ohm | 0.94 ohm | ss_cold | extracted | met |
+| ringing after a supply step, beyond 100 ns | at most 1 mV | 5.7e-8 mV | ss_cold | extracted | met |
+| gain drop at -15 dBm, transient | at most 1 dB | 0.00 dB | tt | extracted | met |
+| bias-DAC worst DNL, 30 samples at each corner | at most 0.5 LSB | 0.085 LSB | ss_cold sample 4 | extracted | met |
+| supply power at tt | at most 3 mW | 0.47 mW | tt | extracted | met |
+| 2.44 GHz tone gain at tt, transient | at least -3.5 dB | -2.29 dB | tt | extracted | met |
+| 2.44 GHz tone gain, transient | at least -3.5 dB | -2.45 dB | ss_cold | extracted | met |
+| model against transistors | at most 0.5 dB | none | | | pending: no model yet |
+| noise figure, from .noise (stretch) | at most 9 dB | 4.83 dB | ff_cold | extracted | met |
+| rejection at 1.5 GHz (stretch) | at least 15 dB | 22.9 dB | ss_hot | extracted | met |
 
 The trim held these codes in that run:
 
 | corner | frequency code | bias code |
 |---|---|---|
-| tt | 8 | 13 |
-| ss_hot, ss_cold | 5 | 8 |
-| ff_cold | 13 | 17 |
+| tt | 7 | 14 |
+| ss_hot, ss_cold | 5 | 11 |
+| ff_cold | 11 | 22 |
 
-The last line of that run was `SIGNOFF OPEN`: every row but the model's is met, and the model,
-the layout, the planted faults, the crossing runs and the datasheet stand on the pending list.
-Nothing here is signed off.
+The drawn cells' own configurations passed DRC, LVS and their one row each in the same run:
+insertion loss 2.45 dB (signoff/antq_core.toml), least Re(Zin) 0.94 ohm
+(signoff/antq_resonators.toml) and DNL 0.085 LSB (signoff/antq_bias.toml), the worst over the
+four corners. The core measures 263.4 x 172.2 um, 0.0454 mm^2 against a budget of 0.06 mm^2, and
+the extraction puts 1.78 pF of wiring capacitance on it.
+
+![antq core](doc/img/antq_core.png)
+
+The last line of signoff/antq.toml was `SIGNOFF OPEN`: every row but the model's is met on the
+extraction, and the model, its planted fault and the datasheet stand on the pending list. So does
+one planted circuit fault that no row catches (the qcell's roll-off resistor left out, see the
+Q-enhancement cell design note). Nothing here is signed off.
 
 ## Getting started
 
-The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice with libngspice, xschem and the sign-off command
-`signoff` must be installed; `.ci/run` checks for them and installs the Python packages.
+The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice with libngspice, xschem, Magic, netgen, KLayout
+and the sign-off command `signoff` must be installed; `.ci/run` checks for them and installs the
+Python packages (numpy, pytest and the klayout module).
 
-Trim the filter at the typical corner and print its figures:
+Draw the core, extract it, trim the filter at the typical corner and print its figures:
 
-    make netlists && signoff sim signoff/antq.toml filter --corner tt
+    make netlists layout && signoff sim signoff/antq.toml filter --corner tt
 
-Run the tests, which are the unit tests of the trim, the bench measurements and the inductor
-model, and then
-`signoff run` on every configuration in signoff/, and print the pending list:
+`make layout` runs layout/antq_core.tcl in Magic and writes the GDS of every drawn cell into
+build/gds. The benches simulate Magic's extraction of those cells; `--schematic` runs the same
+bench on the schematic instead.
+
+Run the tests, which are the unit tests of the trim, the bench measurements, the inductor model and
+the GDS repair, and then `signoff run` on every configuration in signoff/, and print the pending
+list:
 
     make test
 
@@ -84,13 +100,21 @@ holds every part of the specification that is not built yet.
 | antq_capbank | xschem/antq_capbank.sch | res f0 f1 f2 f3 vdd vss |
 | antq_bias | xschem/antq_bias.sch | iref b0 b1 b2 b3 b4 bias vdd vss |
 | antq_jinv | xschem/antq_jinv.sch | rfin res1 res2 rfout |
-| antq_resonators | spice/antq_core.spice | res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
+| antq_resonators | spice/antq_resonators.spice | res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
 | antq_core | spice/antq_core.spice | rfin rfout res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
 | ind_tapped | spice/ind_tapped.spice | p1 p2 p3 |
 | antq | spice/antq.spice | rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
 
-antq_resonators is the core without its three coupling capacitors. The stability bench tests each
-resonator alone on it, with all of its own wiring.
+antq_resonators is the core without its three coupling capacitors. The stability and zin benches
+test each resonator alone on it, with all of its own wiring. Every cell above ind_tapped is drawn
+in layout/ (see the layout design note), and the inductors stay outside the core.
+
+| configuration | kind | cells drawn and checked | rows |
+|---|---|---|---|
+| signoff/antq.toml | models | none, it simulates the extractions of antq_core, antq_resonators, antq_bias, antq_qcell and antq_capbank | every locked row |
+| signoff/antq_core.toml | analog | antq_core | insertion_loss |
+| signoff/antq_resonators.toml | analog | antq_resonators, antq_core | stability_re_zin |
+| signoff/antq_bias.toml | analog | antq_bias, antq_qcell | dac_dnl |
 
 The tapped inductor is a lumped model outside the core: L1 = L2 = 0.8 nH, k = 0.5, a constant
 series R for Q = 10 at 2.44 GHz in each half, and 30 fF at each terminal. The code pins are CMOS
@@ -110,22 +134,31 @@ filter in one libngspice session, so a mismatch sample keeps its draw through th
 
 | bench | kind | rows |
 |---|---|---|
-| filter | command: trim, AC from 0.5 to 5 GHz and .noise at 2.44 GHz at the corner | centre_frequency, bandwidth, insertion_loss, return_loss, the two mismatch rows, noise_figure, rejection_1g5 |
-| stability | command: trim, then antq_resonators with its inductors at trim code + 2: Re(Zin) from 0.1 to 10 GHz, and a supply step from 0 in 1 ns | stability_re_zin, stability_ringing |
-| tone | command: trim, then 2.44 GHz tones at -30 and -15 dBm in transient | function_typical, function, compression, supply_power |
+| filter | command: trim, AC from 0.5 to 5 GHz and .noise at 2.44 GHz at the corner, on antq_core | centre_frequency, bandwidth, insertion_loss, return_loss, tuning_span, the two mismatch rows, noise_figure, rejection_1g5 |
+| stability | command: trim, then antq_resonators with its inductors at trim code + 2: Re(Zin) from 0.1 to 10 GHz, a supply step from the operating point to the far end of 1.08 to 1.32 V and back, and a power-up check of the bias | stability_re_zin, stability_ringing |
+| zin | command: the Re(Zin) part of the stability bench alone, for signoff/antq_resonators.toml | stability_re_zin |
+| tone | command: trim, then 2.44 GHz tones at -30 and -15 dBm in transient, each in a fresh session, and the first tone repeated | function_typical, function, compression, supply_power |
 | dac | deck: a transient staircase of the 32 codes, antq_bias loaded by both cells | dac_dnl |
+| capbank | deck: the bank's capacitance, steps and Q per code at 2.44 GHz, and its off switches under a 300 mV swing | none, a design bench |
 | model | not built yet | model_agreement |
 
-`make rolloff` runs the resonator-alone Zin comparison of roll-off networks behind the cell's
-design (see the design note "Q-enhancement cell: loop capacitor and roll-off").
+Targets outside CI, each run once and recorded in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make rolloff` | the resonator-alone Zin comparison of roll-off networks | Q-enhancement cell design note |
+| `make crossings` | the dac, stability and filter benches at the crossings of the ranges, on the schematic | crossings note |
+| `make zin-wide` | Re(Zin) of each extracted resonator alone to 40 GHz at ss_cold and ff_cold | Q-enhancement cell design note |
+| `make plots` | the layout plot doc/img/antq_core.png from the GDS | layout design note |
 
 ## Documents
 
-doc/ holds the design notes of the cell, the bank and the DAC, the design failures met so far, and
-the design review findings.
+doc/ holds the design notes of the cell (qcell_rolloff.md), the bank (capbank.md), the DAC
+(bias_dac.md) and the layout (layout.md), the crossings (crossings.md), the design failures met so
+far, and the design review findings.
 
 ## CI
 
-`.ci/run` checks the tools, builds a Python environment with numpy and pytest, netlists the cells
-and runs `make test`. The whole run took 356 s on this machine (8 cores), of which the sign-off
-run took 344 s.
+`.ci/run` checks the tools, builds a Python environment with numpy, pytest and klayout, netlists
+the cells, draws the core and runs `make test`, which prints the wall time of each configuration.
+CI_TIME_PLACEHOLDER

@@ -94,3 +94,13 @@ less than 30 um.
 The capacitor bank bench probes a unit's drain and gate by name, and the extraction of
 interchangeable units first gave them generated names, so the probes failed. The d, g, on and off
 nets carry labels in the layout, so the extraction keeps the schematic's names.
+
+## Band low on the extracted core
+
+On the first extraction the trim held frequency code 6 at tt and 3 at both slow corners (8 and 5
+on the schematic), and the span at ff_cold fell to 307 MHz against the 300 MHz row. The drawn
+wiring adds about 66 fF to each bank at code 0, mostly on the switch drains, which lowers the whole
+band and shrinks the bank's share of the resonator's capacitance. CF was cut from 17.95 to 17.2 um
+(about 40 fF less), which brings the trimmed code back to 7 at tt, 5 at ss_cold and 11 at ff_cold,
+and the span at ff_cold to 321 MHz (`signoff sim signoff/antq.toml filter --corner CORNER
+--samples 0`, extracted).

@@ -62,3 +62,36 @@ capacitor only just reaches zero. We chose the 350 ohm gate resistor.
 
 These figures come from the schematic at tt only. The stability bench checks every corner with
 the real bank and DAC at trim code + 2.
+
+## On the drawn core
+
+At trim code + 2 the least Re(Zin) up to 10 GHz lies at 10 GHz at every corner, still falling. We
+swept each extracted resonator alone once to 40 GHz at the two cold corners with `make zin-wide`,
+which runs `signoff sim benches/zin_wide.toml zin_wide --corner CORNER` (the zin bench's Re(Zin)
+part with its sweep taken to 40 GHz):
+
+| corner | codes fc / bc tested | least Re(Zin) to 40 GHz | at |
+|---|---|---|---|
+| ss_cold | 5 / 13 | 0.465 ohm | 31.8 GHz |
+| ff_cold | 11 / 24 | 0.555 ohm | 30.3 GHz |
+
+Re(Zin) turns up again above 30 GHz, so it stays positive over the whole sweep. Note that the
+inductor is a lumped model with 30 fF per terminal and the extraction holds no wire inductance,
+so figures above 10 GHz show the trend more than the value.
+
+We also ran the zin bench of signoff/antq_resonators.toml with R2 left out (the planted fault
+tests/faults/qcell_rolloff_left_out.patch, in both schematic and layout). The trim then needs far
+less bias, since the loop is no longer rolled off in band, and each resonator alone stays
+positive:
+
+| corner | bias code held, with R2 / without | least Re(Zin) to 10 GHz, with R2 / without |
+|---|---|---|
+| tt | 14 / 6 | 0.97 / 0.50 ohm |
+| ss_hot | 11 / 4 | 1.03 / 0.57 ohm |
+| ss_cold | 11 / 4 | 0.94 / 0.49 ohm |
+| ff_cold | 22 / 9 | 0.95 / 0.46 ohm |
+
+Without R2, ff_cold reaches no lower than 0.46 ohm (at 10.1 GHz) over the 40 GHz sweep. So on the
+extracted core R2 roughly doubles the margin of Re(Zin) and costs bias current, but it is not
+what keeps the resonators stable, unlike in the cell-alone study above. The planted fault stands
+as a listed miss on the pending list, because no row of the specification sees R2.
