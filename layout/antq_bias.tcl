@@ -49,25 +49,6 @@ proc draw_antq_bias {} {
     set mirror_sd 1.19
     set mirror_top 2.045
 
-    set rect {{layer x0 y0 x1 y1} {
-        box values $x0 $y0 $x1 $y1
-        paint $layer
-    }}
-    set via {{cut x y {half_x 0.1} {half_y 0.1}} {
-        foreach metal [dict get {via1 {m1 m2} via2 {m2 m3}} $cut] {
-            box values [expr {$x - $half_x - 0.05}] [expr {$y - $half_y - 0.05}] \
-                [expr {$x + $half_x + 0.05}] [expr {$y + $half_y + 0.05}]
-            paint $metal
-        }
-        box values [expr {$x - $half_x}] [expr {$y - $half_y}] \
-            [expr {$x + $half_x}] [expr {$y + $half_y}]
-        paint $cut
-    }}
-    set place {{cell name x y orient} {
-        select cell [getcell $cell $orient child 0 0 parent $x $y]
-        identify $name
-    }}
-
     load antq_bias
     box values -10 -10 [expr {$width + 10}] [expr {$height + 10}]
     select area
@@ -85,12 +66,12 @@ proc draw_antq_bias {} {
     load antq_bias
 
     # substrate ring, wide at the bottom as the vss strap
-    apply $rect m1 0 0 $width $vss_strap
+    rect m1 0 0 $width $vss_strap
     foreach {x0 y0 x1 y1} [list 0 0 $ring $height  [expr {$width - $ring}] 0 $width $height \
                                0 [expr {$height - $ring}] $width $height  0 0 $width $ring] {
-        apply $rect m1 $x0 $y0 $x1 $y1
-        apply $rect psd [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-        apply $rect psc [expr {$x0 + 0.35}] [expr {$y0 + 0.35}] [expr {$x1 - 0.35}] [expr {$y1 - 0.35}]
+        rect m1 $x0 $y0 $x1 $y1
+        rect psd [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+        rect psc [expr {$x0 + 0.35}] [expr {$y0 + 0.35}] [expr {$x1 - 0.35}] [expr {$y1 - 0.35}]
     }
 
     # array well, vdd rail and its ntap row
@@ -98,13 +79,13 @@ proc draw_antq_bias {} {
     set well_left [expr {$column0 - 1.4}]
     set well_right [expr {$column_last + 1.7}]
     set tap_y [expr {($rail_bottom + $rail_top) / 2.0}]
-    apply $rect nwell $well_left [expr {$switch_y - 0.8}] $well_right [expr {$rail_top - 0.2}]
-    apply $rect m1 [expr {$vdd_riser - 0.3}] $rail_bottom $well_right $rail_top
-    apply $rect nsd [expr {$well_left + 0.4}] [expr {$tap_y - 0.25}] [expr {$well_right - 0.4}] [expr {$tap_y + 0.25}]
-    apply $rect nsc [expr {$well_left + 0.55}] [expr {$tap_y - 0.1}] [expr {$well_right - 0.55}] [expr {$tap_y + 0.1}]
+    rect nwell $well_left [expr {$switch_y - 0.8}] $well_right [expr {$rail_top - 0.2}]
+    rect m1 [expr {$vdd_riser - 0.3}] $rail_bottom $well_right $rail_top
+    rect nsd [expr {$well_left + 0.4}] [expr {$tap_y - 0.25}] [expr {$well_right - 0.4}] [expr {$tap_y + 0.25}]
+    rect nsc [expr {$well_left + 0.55}] [expr {$tap_y - 0.1}] [expr {$well_right - 0.55}] [expr {$tap_y + 0.1}]
 
     # pgate line through the unit gates
-    apply $rect m2 [expr {[lindex $pgate_risers 0] - 0.2}] [expr {$unit_y - 0.3}] \
+    rect m2 [expr {[lindex $pgate_risers 0] - 0.2}] [expr {$unit_y - 0.3}] \
         [expr {[lindex $pgate_risers 1] + 0.2}] [expr {$unit_y + 0.3}]
 
     # unit columns: source on top, its switch below
@@ -132,69 +113,69 @@ proc draw_antq_bias {} {
                 set gate_net b${kind}_n
             }
         }
-        apply $place $unit $source $x $unit_y 270
-        apply $place $switch $gated $x $switch_y 270
+        place $unit $source $x $unit_y 270
+        place $switch $gated $x $switch_y 270
 
         # dummy: every terminal on vdd
         if {$kind eq "D"} {
-            apply $rect m1 [expr {$x - 1.205}] [expr {$switch_y - 0.385}] [expr {$x + 1.025}] $rail_bottom
+            rect m1 [expr {$x - 1.205}] [expr {$switch_y - 0.385}] [expr {$x + 1.025}] $rail_bottom
             continue
         }
 
         # unit drain to switch source, unit source to the rail
-        apply $rect m1 [expr {$x - 0.335}] [expr {$switch_y + $switch_sd}] [expr {$x + 0.525}] [expr {$unit_y - $unit_sd}]
-        apply $rect m1 [expr {$x - 0.835}] [expr {$unit_y + $unit_sd}] [expr {$x + 1.025}] $rail_bottom
+        rect m1 [expr {$x - 0.335}] [expr {$switch_y + $switch_sd}] [expr {$x + 0.525}] [expr {$unit_y - $unit_sd}]
+        rect m1 [expr {$x - 0.835}] [expr {$unit_y + $unit_sd}] [expr {$x + 1.025}] $rail_bottom
 
         # unit gate to the pgate line
-        apply $via via1 [expr {$x + $unit_gate}] $unit_y 0.1 0.15
+        via via1 [expr {$x + $unit_gate}] $unit_y 0.1 0.15
 
         # switch drain and gate down to their tracks
         set drain_track $track($drain_net)
         set gate_track $track($gate_net)
-        apply $rect m1 [expr {$x - 0.055}] [expr {$drain_track - $track_half}] [expr {$x + 0.245}] [expr {$switch_y - $switch_sd}]
-        apply $rect m1 [expr {$x - 0.775}] [expr {$gate_track - $track_half}] [expr {$x - 0.545}] [expr {$switch_y + $switch_gate}]
-        apply $via via1 [expr {$x + 0.095}] $drain_track
-        apply $via via1 [expr {$x - 0.66}] $gate_track
+        rect m1 [expr {$x - 0.055}] [expr {$drain_track - $track_half}] [expr {$x + 0.245}] [expr {$switch_y - $switch_sd}]
+        rect m1 [expr {$x - 0.775}] [expr {$gate_track - $track_half}] [expr {$x - 0.545}] [expr {$switch_y + $switch_gate}]
+        via via1 [expr {$x + 0.095}] $drain_track
+        via via1 [expr {$x - 0.66}] $gate_track
     }
 
     # tracks: bit lines span the array, bias reaches the replica, vss the ring
     foreach net {b0_n b1_n b2_n b3_n b4_n} {
         set y $track($net)
-        apply $rect m2 [expr {$column0 - 1.5}] [expr {$y - $track_half}] [expr {$column_last + 1.0}] [expr {$y + $track_half}]
+        rect m2 [expr {$column0 - 1.5}] [expr {$y - $track_half}] [expr {$column_last + 1.0}] [expr {$y + $track_half}]
     }
     foreach {net x0 x1} [list bias [lindex $bias_risers 0] [lindex $bias_risers 1] \
                              pgate [lindex $pgate_risers 0] [lindex $pgate_risers 1]] {
         set y $track($net)
-        apply $rect m2 [expr {$x0 - 0.2}] [expr {$y - $track_half}] [expr {$x1 + 0.2}] [expr {$y + $track_half}]
+        rect m2 [expr {$x0 - 0.2}] [expr {$y - $track_half}] [expr {$x1 + 0.2}] [expr {$y + $track_half}]
     }
     set y $track(vss)
-    apply $rect m2 0.2 [expr {$y - $track_half}] [expr {$width - 0.2}] [expr {$y + $track_half}]
-    apply $via via1 [expr {$ring / 2.0}] $y
-    apply $via via1 [expr {$width - $ring / 2.0}] $y
+    rect m2 0.2 [expr {$y - $track_half}] [expr {$width - 0.2}] [expr {$y + $track_half}]
+    via via1 [expr {$ring / 2.0}] $y
+    via via1 [expr {$width - $ring / 2.0}] $y
 
     # pgate and bias risers, bias strap along the top edge
     foreach x $pgate_risers {
-        apply $rect m3 [expr {$x - 0.2}] [expr {$track(pgate) - 0.2}] [expr {$x + 0.2}] [expr {$unit_y + 0.2}]
-        apply $via via2 $x $track(pgate)
-        apply $via via2 $x $unit_y
+        rect m3 [expr {$x - 0.2}] [expr {$track(pgate) - 0.2}] [expr {$x + 0.2}] [expr {$unit_y + 0.2}]
+        via via2 $x $track(pgate)
+        via via2 $x $unit_y
     }
     foreach x $bias_risers {
-        apply $rect m3 [expr {$x - 0.2}] [expr {$track(bias) - 0.2}] [expr {$x + 0.2}] $height
-        apply $via via2 $x $track(bias)
+        rect m3 [expr {$x - 0.2}] [expr {$track(bias) - 0.2}] [expr {$x + 0.2}] $height
+        via via2 $x $track(bias)
     }
-    apply $rect m3 0 [expr {$height - $ring}] $width $height
+    rect m3 0 [expr {$height - $ring}] $width $height
 
     # replica: inner diffusions and gates on bias, outer ones on vss as the schematic's as/ad assume
-    apply $place $replica MD $replica_x $replica_y 0
-    apply $rect m1 [expr {$replica_x - 2.04}] [expr {$replica_y + 1.045}] [expr {$replica_x + 2.04}] [expr {$track(bias) + 0.2}]
-    apply $rect m1 [expr {$replica_x - 2.17}] [expr {$replica_y - 1.7}] [expr {$width - $ring}] [expr {$replica_y - 1.3}]
+    place $replica MD $replica_x $replica_y 0
+    rect m1 [expr {$replica_x - 2.04}] [expr {$replica_y + 1.045}] [expr {$replica_x + 2.04}] [expr {$track(bias) + 0.2}]
+    rect m1 [expr {$replica_x - 2.17}] [expr {$replica_y - 1.7}] [expr {$width - $ring}] [expr {$replica_y - 1.3}]
     foreach finger {-4 -3 -2 -1 0 1 2 3 4} {
         set x [expr {$replica_x + 0.51 * $finger}]
         if {$finger % 2} {
-            apply $rect m1 [expr {$x - 0.13}] [expr {$replica_y + 0.835}] [expr {$x + 0.13}] [expr {$replica_y + 1.045}]
-            apply $via via1 $x [expr {$track(bias) + 0.05}] 0.15 0.1
+            rect m1 [expr {$x - 0.13}] [expr {$replica_y + 0.835}] [expr {$x + 0.13}] [expr {$replica_y + 1.045}]
+            via via1 $x [expr {$track(bias) + 0.05}] 0.15 0.1
         } else {
-            apply $rect m1 [expr {$x - 0.13}] [expr {$replica_y - 1.3}] [expr {$x + 0.13}] [expr {$replica_y - 1.025}]
+            rect m1 [expr {$x - 0.13}] [expr {$replica_y - 1.3}] [expr {$x + 0.13}] [expr {$replica_y - 1.025}]
         }
     }
 
@@ -203,64 +184,64 @@ proc draw_antq_bias {} {
     set inverter_left [expr {[lindex $inverter_x 0] - 1.0}]
     set inverter_right [expr {[lindex $inverter_x end] + 1.0}]
     set tap_y [expr {($inverter_rail_bottom + $inverter_rail_top) / 2.0}]
-    apply $rect nwell $inverter_left [expr {$inverter_p - 0.72}] $inverter_right [expr {$inverter_rail_top + 0.2}]
-    apply $rect m1 [expr {$vdd_riser - 0.3}] $inverter_rail_bottom [expr {$inverter_right - 0.2}] $inverter_rail_top
-    apply $rect nsd [expr {$inverter_left + 0.3}] [expr {$tap_y - 0.2}] [expr {$inverter_right - 0.3}] [expr {$tap_y + 0.2}]
-    apply $rect nsc [expr {$inverter_left + 0.45}] [expr {$tap_y - 0.08}] [expr {$inverter_right - 0.45}] [expr {$tap_y + 0.08}]
+    rect nwell $inverter_left [expr {$inverter_p - 0.72}] $inverter_right [expr {$inverter_rail_top + 0.2}]
+    rect m1 [expr {$vdd_riser - 0.3}] $inverter_rail_bottom [expr {$inverter_right - 0.2}] $inverter_rail_top
+    rect nsd [expr {$inverter_left + 0.3}] [expr {$tap_y - 0.2}] [expr {$inverter_right - 0.3}] [expr {$tap_y + 0.2}]
+    rect nsc [expr {$inverter_left + 0.45}] [expr {$tap_y - 0.08}] [expr {$inverter_right - 0.45}] [expr {$tap_y + 0.08}]
     foreach x $inverter_x bit {0 1 2 3 4} {
-        apply $place $inverter_nmos MIN$bit $x $inverter_n 0
-        apply $place $switch MIP$bit $x $inverter_p v
+        place $inverter_nmos MIN$bit $x $inverter_n 0
+        place $switch MIP$bit $x $inverter_p v
 
         # sources to the rails
-        apply $rect m1 [expr {$x + 0.125}] $vss_strap [expr {$x + 0.385}] [expr {$inverter_n - 0.275}]
-        apply $rect m1 [expr {$x + 0.125}] [expr {$inverter_p + 0.525}] [expr {$x + 0.385}] $inverter_rail_bottom
+        rect m1 [expr {$x + 0.125}] $vss_strap [expr {$x + 0.385}] [expr {$inverter_n - 0.275}]
+        rect m1 [expr {$x + 0.125}] [expr {$inverter_p + 0.525}] [expr {$x + 0.385}] $inverter_rail_bottom
 
         # gates joined, input from the bottom edge
         set y_in [expr {$inverter_n + 0.625}]
-        apply $rect m1 [expr {$x - 0.13}] [expr {$inverter_n + 0.295}] [expr {$x + 0.13}] [expr {$inverter_p - 0.545}]
-        apply $rect m1 [expr {$x - 0.13}] [expr {$inverter_n + 0.3}] [expr {$x + 0.4}] [expr {$inverter_p - 0.55}]
-        apply $via via1 [expr {$x + 0.255}] $y_in
-        apply $rect m2 [expr {$x + 0.155}] 0 [expr {$x + 0.355}] $y_in
+        rect m1 [expr {$x - 0.13}] [expr {$inverter_n + 0.295}] [expr {$x + 0.13}] [expr {$inverter_p - 0.545}]
+        rect m1 [expr {$x - 0.13}] [expr {$inverter_n + 0.3}] [expr {$x + 0.4}] [expr {$inverter_p - 0.55}]
+        via via1 [expr {$x + 0.255}] $y_in
+        rect m2 [expr {$x + 0.155}] 0 [expr {$x + 0.355}] $y_in
 
         # drains joined on Metal2, output up to its track on Metal3
         set x_out [expr {$x - 0.255}]
         set y_out $track(b${bit}_n)
-        apply $rect m2 [expr {$x_out - 0.1}] [expr {$inverter_n - 0.27}] [expr {$x_out + 0.1}] [expr {$inverter_p + 0.45}]
-        apply $via via1 $x_out [expr {$inverter_n - 0.095}] 0.1 0.125
-        apply $via via1 $x_out [expr {$inverter_p + 0.1}] 0.1 0.15
-        apply $via via2 $x_out [expr {$inverter_p + 0.3}]
-        apply $rect m3 [expr {$x_out - 0.15}] [expr {$inverter_p + 0.15}] [expr {$x_out + 0.15}] [expr {$y_out + 0.2}]
-        apply $via via2 $x_out $y_out
+        rect m2 [expr {$x_out - 0.1}] [expr {$inverter_n - 0.27}] [expr {$x_out + 0.1}] [expr {$inverter_p + 0.45}]
+        via via1 $x_out [expr {$inverter_n - 0.095}] 0.1 0.125
+        via via1 $x_out [expr {$inverter_p + 0.1}] 0.1 0.15
+        via via2 $x_out [expr {$inverter_p + 0.3}]
+        rect m3 [expr {$x_out - 0.15}] [expr {$inverter_p + 0.15}] [expr {$x_out + 0.15}] [expr {$y_out + 0.2}]
+        via via2 $x_out $y_out
     }
 
     # inverter supply from the array's vdd rail
-    apply $rect m3 [expr {$vdd_riser - 0.2}] [expr {$tap_y - 0.25}] [expr {$vdd_riser + 0.2}] [expr {$rail_bottom + 1.0}]
+    rect m3 [expr {$vdd_riser - 0.2}] [expr {$tap_y - 0.25}] [expr {$vdd_riser + 0.2}] [expr {$rail_bottom + 1.0}]
     foreach y [list $tap_y [expr {$rail_bottom + 0.8}]] {
-        apply $via via1 $vdd_riser $y 0.1 0.2
-        apply $via via2 $vdd_riser $y 0.1 0.2
+        via via1 $vdd_riser $y 0.1 0.2
+        via via2 $vdd_riser $y 0.1 0.2
     }
 
     # input mirror, sources facing each other on vss
     lassign $mirror_x mn1 mn2
-    apply $place $mirror MN1 $mn1 $mirror_y 0
-    apply $place $mirror MN2 $mn2 $mirror_y h
+    place $mirror MN1 $mn1 $mirror_y 0
+    place $mirror MN2 $mn2 $mirror_y h
     foreach x [list [expr {$mn1 + $mirror_sd}] [expr {$mn2 - $mirror_sd}]] {
-        apply $rect m1 [expr {$x - 0.13}] $vss_strap [expr {$x + 0.13}] [expr {$mirror_y - 2.025}]
+        rect m1 [expr {$x - 0.13}] $vss_strap [expr {$x + 0.13}] [expr {$mirror_y - 2.025}]
     }
-    apply $rect m1 [expr {$mn1 - 1.32}] [expr {$mirror_y + $mirror_top}] [expr {$mn2 + 0.98}] [expr {$mirror_y + 2.5}]
+    rect m1 [expr {$mn1 - 1.32}] [expr {$mirror_y + $mirror_top}] [expr {$mn2 + 0.98}] [expr {$mirror_y + 2.5}]
 
     # MN1 drain and both gates on iref, up from the pin on Metal2
     set x_iref [expr {$mn1 - $mirror_sd}]
-    apply $rect m2 [expr {$x_iref - 0.1}] 0 [expr {$x_iref + 0.1}] [expr {$mirror_y + 2.4}]
-    apply $via via1 $x_iref $mirror_y 0.1 0.2
-    apply $via via1 $x_iref [expr {$mirror_y + 2.25}]
+    rect m2 [expr {$x_iref - 0.1}] 0 [expr {$x_iref + 0.1}] [expr {$mirror_y + 2.4}]
+    via via1 $x_iref $mirror_y 0.1 0.2
+    via via1 $x_iref [expr {$mirror_y + 2.25}]
 
     # MN2 drain up to the pgate track
     set x_pgate [expr {$mn2 + $mirror_sd}]
-    apply $via via1 $x_pgate $mirror_y 0.1 0.2
-    apply $via via2 $x_pgate $mirror_y 0.1 0.2
-    apply $rect m3 [expr {$x_pgate - 0.15}] [expr {$mirror_y - 0.3}] [expr {$x_pgate + 0.15}] [expr {$track(pgate) + 0.2}]
-    apply $via via2 $x_pgate $track(pgate)
+    via via1 $x_pgate $mirror_y 0.1 0.2
+    via via2 $x_pgate $mirror_y 0.1 0.2
+    rect m3 [expr {$x_pgate - 0.15}] [expr {$mirror_y - 0.3}] [expr {$x_pgate + 0.15}] [expr {$track(pgate) + 0.2}]
+    via via2 $x_pgate $track(pgate)
 
     # ports, in the schematic's order
     set ports [list iref m2 [expr {$x_iref - 0.1}] 0 [expr {$x_iref + 0.1}] 0.4]
@@ -270,14 +251,7 @@ proc draw_antq_bias {} {
     lappend ports bias m3 0 [expr {$height - $ring}] 2.0 $height
     lappend ports vdd m1 40.0 $rail_bottom 44.0 $rail_top
     lappend ports vss m1 40.0 0 44.0 $vss_strap
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        box values $x0 $y0 $x1 $y1
-        label $name c $layer
-        port make [incr index]
-    }
+    label_ports $ports
 
-    select clear
-    box values 0 0 0 0
-    writeall force antq_bias {*}[cellname list children antq_bias]
+    finish antq_bias
 }

@@ -76,37 +76,8 @@ proc draw_antq_capbank {} {
     set cf_res_bottom 74.5
     set res_port 8.0
 
-    set rect {{layer x0 y0 x1 y1} {
-        box values $x0 $y0 $x1 $y1
-        paint $layer
-    }}
 
-    # Metals fill the box and each via sits inside by its inset. TopVia1 needs
-    # 0.42 um of TopMetal1 around the cut, and Magic only keeps 0.1 um.
-    set stack {{from to x0 y0 x1 y1} {
-        set inset {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.05}
-        for {set level $from} {$level <= $to} {incr level} {
-            box values $x0 $y0 $x1 $y1
-            paint m$level
-        }
-        for {set level $from} {$level < $to} {incr level} {
-            set margin [dict get $inset via$level]
-            box values [expr {$x0 + $margin}] [expr {$y0 + $margin}] \
-                [expr {$x1 - $margin}] [expr {$y1 - $margin}]
-            paint via$level
-        }
-    }}
 
-    set via {{cut x y {half_x 0.1} {half_y 0.1}} {
-        foreach metal [dict get {via1 {m1 m2} via2 {m2 m3}} $cut] {
-            box values [expr {$x - $half_x - 0.05}] [expr {$y - $half_y - 0.05}] \
-                [expr {$x + $half_x + 0.05}] [expr {$y + $half_y + 0.05}]
-            paint $metal
-        }
-        box values [expr {$x - $half_x}] [expr {$y - $half_y}] \
-            [expr {$x + $half_x}] [expr {$y + $half_y}]
-        paint $cut
-    }}
 
     # Internal nets carry labels so that the extracted netlist keeps the schematic's
     # names, which the bench probes (xdut.d3_7, xdut.g0_0).
@@ -115,11 +86,6 @@ proc draw_antq_capbank {} {
         label $net c $layer
     }}
 
-    set place {{cell name x y {orient 0}} {
-        select cell [getcell $cell $orient child 0 0 parent $x $y]
-        identify $name
-        select clear
-    }}
 
     load antq_capbank
     box values -10 -10 [expr {$width + 10}] [expr {$height + 10}]
@@ -146,52 +112,52 @@ proc draw_antq_capbank {} {
     # substrate ring
     foreach {x0 y0 x1 y1} [list 0 0 $ring $height  [expr {$width - $ring}] 0 $width $height \
                                0 [expr {$height - $ring}] $width $height  0 0 $width $ring] {
-        apply $rect m1 $x0 $y0 $x1 $y1
-        apply $rect psd [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-        apply $rect psc [expr {$x0 + 0.35}] [expr {$y0 + 0.35}] [expr {$x1 - 0.35}] [expr {$y1 - 0.35}]
+        rect m1 $x0 $y0 $x1 $y1
+        rect psd [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+        rect psc [expr {$x0 + 0.35}] [expr {$y0 + 0.35}] [expr {$x1 - 0.35}] [expr {$y1 - 0.35}]
     }
 
     # vss and vdd straps, ring tied to vss at both sides
-    apply $rect m3 0 0 $width $vss_top
-    apply $rect m3 0 $vdd_bottom $width $vdd_top
-    apply $stack 1 3 0.15 0.3 0.85 2.7
-    apply $stack 1 3 [expr {$width - 0.85}] 0.3 [expr {$width - 0.15}] 2.7
+    rect m3 0 0 $width $vss_top
+    rect m3 0 $vdd_bottom $width $vdd_top
+    stack 1 3 0.15 0.3 0.85 2.7
+    stack 1 3 [expr {$width - 0.85}] 0.3 [expr {$width - 0.15}] 2.7
 
     # vss sheet: Metal5 up to the MIM rows, TopMetal1 below CF, both down to the vss strap
     foreach {x0 x1} $strips {
-        apply $rect m5 $x0 0.3 $x1 $sheet_top
-        apply $rect m6 $x0 0.3 $x1 $topmetal1_top
-        apply $stack 3 6 $x0 0.3 $x1 2.7
-        apply $stack 5 6 $x0 [expr {$topmetal1_top - 1.4}] $x1 $topmetal1_top
+        rect m5 $x0 0.3 $x1 $sheet_top
+        rect m6 $x0 0.3 $x1 $topmetal1_top
+        stack 3 6 $x0 0.3 $x1 2.7
+        stack 5 6 $x0 [expr {$topmetal1_top - 1.4}] $x1 $topmetal1_top
     }
 
     # bit lines
     foreach y $off_y bit {0 1 2 3} {
-        apply $rect m1 $bus_left [expr {$y - 0.15}] $bus_right [expr {$y + 0.15}]
+        rect m1 $bus_left [expr {$y - 0.15}] $bus_right [expr {$y + 0.15}]
         apply $tag off$bit m1 $bus_right $y
     }
     foreach y $on_y bit {0 1 2 3} {
-        apply $rect m3 $bus_left [expr {$y - 0.2}] $bus_right [expr {$y + 0.2}]
+        rect m3 $bus_left [expr {$y - 0.2}] $bus_right [expr {$y + 0.2}]
         apply $tag on$bit m3 $bus_right $y
     }
 
     # CF: bottom plate in the vss sheet, top plate up to the res plane
-    apply $place $cf_cell CF $cf_x $cf_y
+    place $cf_cell CF $cf_x $cf_y
     set feed [expr {$cf_side / 2 - 0.475}]
-    apply $stack 6 7 [expr {$cf_x - $feed}] [expr {$cf_y - $feed}] [expr {$cf_x + $feed}] [expr {$cf_y + $feed}]
+    stack 6 7 [expr {$cf_x - $feed}] [expr {$cf_y - $feed}] [expr {$cf_x + $feed}] [expr {$cf_y + $feed}]
 
     # res plane over the MIM rows and CF
-    apply $rect m7 1.0 $res_bottom [expr {$width - 1.0}] $height
-    apply $rect m7 [expr {$cf_x - 9.5}] $cf_res_bottom [expr {$cf_x + 9.5}] $res_bottom
+    rect m7 1.0 $res_bottom [expr {$width - 1.0}] $height
+    rect m7 [expr {$cf_x - 9.5}] $cf_res_bottom [expr {$cf_x + 9.5}] $res_bottom
 
     # vss mesh: a shield between every two columns and one between the rows
     set mesh_left [expr {$tile_left - 0.1}]
     set mesh_right [expr {$tile_left + $tiles * $tile_pitch + 0.1}]
     for {set tile 0} {$tile <= $tiles} {incr tile} {
         set x [expr {$tile_left + $tile * $tile_pitch}]
-        apply $rect m5 [expr {$x - 0.1}] $sheet_top [expr {$x + 0.1}] $shield_top
+        rect m5 [expr {$x - 0.1}] $sheet_top [expr {$x + 0.1}] $shield_top
     }
-    apply $rect m5 $mesh_left [lindex $row_shield 0] $mesh_right [lindex $row_shield 1]
+    rect m5 $mesh_left [lindex $row_shield 0] $mesh_right [lindex $row_shield 1]
 
     set count [dict create]
     for {set tile 0} {$tile < $tiles} {incr tile} {
@@ -203,20 +169,20 @@ proc draw_antq_capbank {} {
         set source_b [expr {$left + $switch_b}]
         foreach x [list [expr {$source_a - 0.51}] [expr {$source_a + 0.51}] \
                        [expr {$source_b - 0.51}] [expr {$source_b + 0.51}]] {
-            apply $rect m1 [expr {$x - 0.13}] [expr {$switch_y + 4.0}] [expr {$x + 0.13}] [expr {$height - $ring}]
+            rect m1 [expr {$x - 0.13}] [expr {$switch_y + 4.0}] [expr {$x + 0.13}] [expr {$height - $ring}]
         }
-        apply $rect m1 [expr {$source_a + 0.38}] [expr {$switch_y - 3.835}] \
+        rect m1 [expr {$source_a + 0.38}] [expr {$switch_y - 3.835}] \
             [expr {$source_b - 0.38}] [expr {$height - $ring}]
 
         # vss bars and riser. The bars also keep each drain strip off the other unit's
         # bottom plate, since both switches run under both MIM rows.
         foreach {y0 y1} $vss_bars {
-            apply $rect m2 [expr {$axis - 1.55}] $y0 [expr {$axis + 1.55}] $y1
+            rect m2 [expr {$axis - 1.55}] $y0 [expr {$axis + 1.55}] $y1
         }
         set bar_top [lindex $vss_bars end]
-        apply $rect m2 [expr {$axis - 0.4}] $riser_bottom [expr {$axis + 0.4}] $bar_top
-        apply $rect via1 [expr {$axis - 0.35}] [lindex $bar_vias 0] [expr {$axis + 0.35}] [lindex $bar_vias end]
-        apply $stack 2 5 [expr {$axis - 0.4}] $riser_bottom [expr {$axis + 0.4}] [expr {$sheet_top - 0.05}]
+        rect m2 [expr {$axis - 0.4}] $riser_bottom [expr {$axis + 0.4}] $bar_top
+        rect via1 [expr {$axis - 0.35}] [lindex $bar_vias 0] [expr {$axis + 0.35}] [lindex $bar_vias end]
+        stack 2 5 [expr {$axis - 0.4}] $riser_bottom [expr {$axis + 0.4}] [expr {$sheet_top - 0.05}]
 
         foreach row {a b} {
             set bit [lindex [dict get $bits $row] $tile]
@@ -229,100 +195,100 @@ proc draw_antq_capbank {} {
             set x [expr {$left + [set switch_$row]}]
             set y [dict get $mim_y $row]
 
-            apply $place $unit_cell C$unit $axis $y
-            apply $place $switch_cell M$unit $x $switch_y
-            apply $place $rg_cell RG$unit $x $rg_y
-            apply $place $rp_cell RP$unit $rp $rp_y
+            place $unit_cell C$unit $axis $y
+            place $switch_cell M$unit $x $switch_y
+            place $rg_cell RG$unit $x $rg_y
+            place $rp_cell RP$unit $rp $rp_y
 
             # top plate to the res plane
-            apply $stack 6 7 [expr {$axis - 2.1}] [expr {$y - 2.1}] [expr {$axis + 2.1}] [expr {$y + 2.1}]
+            stack 6 7 [expr {$axis - 2.1}] [expr {$y - 2.1}] [expr {$axis + 2.1}] [expr {$y + 2.1}]
 
             # drain: RP head, inner strip and a stack to the bottom plate's edge
             if {$row eq "a"} {
                 set stack_bottom [expr {$y - $plate}]
-                apply $rect m2 [expr {$rp - 0.18}] $drain_bottom [expr {$x + 0.2}] $drain_top
-                apply $rect m2 [expr {$x - 0.2}] $drain_bottom [expr {$x + 0.2}] $stack_bottom
+                rect m2 [expr {$rp - 0.18}] $drain_bottom [expr {$x + 0.2}] $drain_top
+                rect m2 [expr {$x - 0.2}] $drain_bottom [expr {$x + 0.2}] $stack_bottom
             } else {
                 set stack_bottom [expr {$y + $plate - 0.4}]
-                apply $rect m2 [expr {$x - 0.2}] $drain_bottom [expr {$rp + 0.18}] $drain_top
-                apply $rect m2 [expr {$x - 0.2}] $stack_bottom [expr {$x + 0.2}] $drain_top
+                rect m2 [expr {$x - 0.2}] $drain_bottom [expr {$rp + 0.18}] $drain_top
+                rect m2 [expr {$x - 0.2}] $stack_bottom [expr {$x + 0.2}] $drain_top
             }
             apply $tag d$unit m2 [expr {($rp + $x) / 2}] [expr {($drain_bottom + $drain_top) / 2}]
-            apply $rect via1 [expr {$x - 0.105}] [expr {$drain_bottom + 0.085}] \
+            rect via1 [expr {$x - 0.105}] [expr {$drain_bottom + 0.085}] \
                 [expr {$x + 0.105}] [expr {$drain_bottom + 0.285}]
-            apply $stack 2 5 [expr {$x - 0.2}] $stack_bottom [expr {$x + 0.2}] [expr {$stack_bottom + 0.4}]
+            stack 2 5 [expr {$x - 0.2}] $stack_bottom [expr {$x + 0.2}] [expr {$stack_bottom + 0.4}]
 
             # outer source strip onto both vss bars
             set outer [expr {$row eq "a" ? $x - 0.51 : $x + 0.51}]
             foreach {y0 y1} $bar_vias {
-                apply $rect via1 [expr {$outer - 0.105}] $y0 [expr {$outer + 0.105}] $y1
+                rect via1 [expr {$outer - 0.105}] $y0 [expr {$outer + 0.105}] $y1
             }
 
             # gate: RG top head onto the gate bar, its Metal2 pad grown to the minimum area
-            apply $rect m2 [expr {$x - 0.18}] [expr {$rg_y + 19.95}] [expr {$x + 0.18}] [expr {$rg_y + 20.425}]
-            apply $rect m1 [expr {$x - 0.13}] [expr {$rg_y + 20.3}] [expr {$x + 0.13}] [expr {$switch_y - 4.1}]
+            rect m2 [expr {$x - 0.18}] [expr {$rg_y + 19.95}] [expr {$x + 0.18}] [expr {$rg_y + 20.425}]
+            rect m1 [expr {$x - 0.13}] [expr {$rg_y + 20.3}] [expr {$x + 0.13}] [expr {$switch_y - 4.1}]
             apply $tag g$unit m1 $x [expr {$switch_y - 4.2}]
 
             # on<b> to the RG bottom head, off<b> to the RP bottom head
             set on [lindex $on_y $bit]
-            apply $rect m2 [expr {$x - 0.15}] [expr {$on - 0.15}] [expr {$x + 0.15}] [expr {$rg_y - 20.055}]
-            apply $via via2 $x $on
+            rect m2 [expr {$x - 0.15}] [expr {$on - 0.15}] [expr {$x + 0.15}] [expr {$rg_y - 20.055}]
+            via via2 $x $on
             set off [lindex $off_y $bit]
-            apply $rect m2 [expr {$rp - 0.15}] [expr {$rp_y - 50.425}] [expr {$rp + 0.15}] [expr {$off + 0.15}]
-            apply $via via1 $rp $off
+            rect m2 [expr {$rp - 0.15}] [expr {$rp_y - 50.425}] [expr {$rp + 0.15}] [expr {$off + 0.15}]
+            via via1 $rp $off
         }
 
         # bit driver: even tiles make off<b> from f<b>, odd tiles on<b> from off<b>
         set bit [expr {$tile / 2}]
         set x $axis
         set kind [expr {$tile % 2 ? "ON" : "OFF"}]
-        apply $place $nmos_cell MN$kind$bit $x $nmos_y
-        apply $place $pmos_cell MP$kind$bit $x $pmos_y v
+        place $nmos_cell MN$kind$bit $x $nmos_y
+        place $pmos_cell MP$kind$bit $x $pmos_y v
 
         # well, vdd rail over its tap, rail down to the vdd strap
         set rail [expr {$pmos_y + 0.8}]
         set tap_y [expr {$pmos_y + 1.15}]
-        apply $rect nwell [expr {$x - 1.0}] [expr {$pmos_y - 0.72}] [expr {$x + 1.0}] [expr {$pmos_y + 1.7}]
-        apply $rect m1 [expr {$x - 1.05}] $rail [expr {$x + 0.8}] [expr {$pmos_y + 1.5}]
-        apply $rect nsd [expr {$x - 0.7}] [expr {$tap_y - 0.2}] [expr {$x + 0.7}] [expr {$tap_y + 0.2}]
-        apply $rect nsc [expr {$x - 0.55}] [expr {$tap_y - 0.08}] [expr {$x + 0.55}] [expr {$tap_y + 0.08}]
-        apply $rect m1 [expr {$x + 0.125}] [expr {$pmos_y + 0.525}] [expr {$x + 0.385}] $rail
-        apply $via via1 [expr {$x - 0.9}] $tap_y
-        apply $rect m2 [expr {$x - 1.0}] [expr {$vdd_top - 1.05}] [expr {$x - 0.8}] $tap_y
-        apply $via via2 [expr {$x - 0.9}] [expr {$vdd_top - 0.9}]
+        rect nwell [expr {$x - 1.0}] [expr {$pmos_y - 0.72}] [expr {$x + 1.0}] [expr {$pmos_y + 1.7}]
+        rect m1 [expr {$x - 1.05}] $rail [expr {$x + 0.8}] [expr {$pmos_y + 1.5}]
+        rect nsd [expr {$x - 0.7}] [expr {$tap_y - 0.2}] [expr {$x + 0.7}] [expr {$tap_y + 0.2}]
+        rect nsc [expr {$x - 0.55}] [expr {$tap_y - 0.08}] [expr {$x + 0.55}] [expr {$tap_y + 0.08}]
+        rect m1 [expr {$x + 0.125}] [expr {$pmos_y + 0.525}] [expr {$x + 0.385}] $rail
+        via via1 [expr {$x - 0.9}] $tap_y
+        rect m2 [expr {$x - 1.0}] [expr {$vdd_top - 1.05}] [expr {$x - 0.8}] $tap_y
+        via via2 [expr {$x - 0.9}] [expr {$vdd_top - 0.9}]
 
         # nmos source out to the side and down to the vss strap
-        apply $rect m1 [expr {$x + 0.125}] [expr {$nmos_y - 0.275}] [expr {$x + 1.05}] [expr {$nmos_y + 0.085}]
-        apply $via via1 [expr {$x + 0.9}] [expr {$nmos_y - 0.095}]
-        apply $rect m2 [expr {$x + 0.8}] 1.3 [expr {$x + 1.0}] [expr {$nmos_y - 0.095}]
-        apply $via via2 [expr {$x + 0.9}] 1.45
+        rect m1 [expr {$x + 0.125}] [expr {$nmos_y - 0.275}] [expr {$x + 1.05}] [expr {$nmos_y + 0.085}]
+        via via1 [expr {$x + 0.9}] [expr {$nmos_y - 0.095}]
+        rect m2 [expr {$x + 0.8}] 1.3 [expr {$x + 1.0}] [expr {$nmos_y - 0.095}]
+        via via2 [expr {$x + 0.9}] 1.45
 
         # gates joined, input via on the right
         set y_in [expr {$nmos_y + 0.625}]
-        apply $rect m1 [expr {$x - 0.13}] [expr {$nmos_y + 0.295}] [expr {$x + 0.13}] [expr {$pmos_y - 0.545}]
-        apply $rect m1 [expr {$x - 0.13}] [expr {$nmos_y + 0.3}] [expr {$x + 0.4}] [expr {$pmos_y - 0.55}]
-        apply $via via1 [expr {$x + 0.255}] $y_in
+        rect m1 [expr {$x - 0.13}] [expr {$nmos_y + 0.295}] [expr {$x + 0.13}] [expr {$pmos_y - 0.545}]
+        rect m1 [expr {$x - 0.13}] [expr {$nmos_y + 0.3}] [expr {$x + 0.4}] [expr {$pmos_y - 0.55}]
+        via via1 [expr {$x + 0.255}] $y_in
 
         # drains joined on Metal2
         set x_out [expr {$x - 0.255}]
-        apply $via via1 $x_out [expr {$nmos_y - 0.095}] 0.1 0.125
-        apply $via via1 $x_out [expr {$pmos_y + 0.1}] 0.1 0.15
-        apply $rect m2 [expr {$x_out - 0.1}] [expr {$nmos_y - 0.27}] [expr {$x_out + 0.1}] [expr {$pmos_y + 0.45}]
+        via via1 $x_out [expr {$nmos_y - 0.095}] 0.1 0.125
+        via via1 $x_out [expr {$pmos_y + 0.1}] 0.1 0.15
+        rect m2 [expr {$x_out - 0.1}] [expr {$nmos_y - 0.27}] [expr {$x_out + 0.1}] [expr {$pmos_y + 0.45}]
 
         set off [lindex $off_y $bit]
         if {$kind eq "OFF"} {
             # f<b> up from the bottom edge, off<b> down to its line
-            apply $rect m2 [expr {$x + 0.155}] 0 [expr {$x + 0.355}] $y_in
-            apply $rect m2 [expr {$x_out - 0.1}] $off [expr {$x_out + 0.1}] [expr {$nmos_y - 0.27}]
-            apply $via via1 $x_out $off
+            rect m2 [expr {$x + 0.155}] 0 [expr {$x + 0.355}] $y_in
+            rect m2 [expr {$x_out - 0.1}] $off [expr {$x_out + 0.1}] [expr {$nmos_y - 0.27}]
+            via via1 $x_out $off
             set input($bit) [expr {$x + 0.255}]
         } else {
             # off<b> up from its line, on<b> up to its line
             set on [lindex $on_y $bit]
-            apply $rect m2 [expr {$x + 0.155}] $off [expr {$x + 0.355}] $y_in
-            apply $via via1 [expr {$x + 0.255}] $off
-            apply $rect m2 [expr {$x_out - 0.1}] [expr {$pmos_y + 0.45}] [expr {$x_out + 0.1}] $on
-            apply $via via2 $x_out $on
+            rect m2 [expr {$x + 0.155}] $off [expr {$x + 0.355}] $y_in
+            via via1 [expr {$x + 0.255}] $off
+            rect m2 [expr {$x_out - 0.1}] [expr {$pmos_y + 0.45}] [expr {$x_out + 0.1}] $on
+            via via2 $x_out $on
         }
     }
 
@@ -335,14 +301,7 @@ proc draw_antq_capbank {} {
     }
     lappend ports vdd m3 0 $vdd_bottom $strap_end $vdd_top
     lappend ports vss m3 0 0 $strap_end $vss_top
-    set index 0
-    foreach {name layer x0 y0 x1 y1} $ports {
-        box values $x0 $y0 $x1 $y1
-        label $name c $layer
-        port make [incr index]
-    }
+    label_ports $ports
 
-    select clear
-    box values 0 0 0 0
-    writeall force antq_capbank {*}[cellname list children antq_capbank]
+    finish antq_capbank
 }

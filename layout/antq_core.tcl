@@ -2,54 +2,14 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antq_core.tcl
 
 set here [file dirname [file normalize [info script]]]
-foreach leaf {antq_qcell antq_capbank antq_bias} {
+foreach leaf {draw antq_qcell antq_capbank antq_bias} {
     source [file join $here $leaf.tcl]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Metals fill the box and each via sits inside by its inset; TopVia1 needs 0.42 um of
-# TopMetal1 around the cut where Magic keeps only 0.1 um.
-proc stack {from to x0 y0 x1 y1} {
-    set inset {1 0.06 2 0.06 3 0.06 4 0.06 5 0.35 6 0.05}
-    for {set level $from} {$level <= $to} {incr level} {
-        rect m$level $x0 $y0 $x1 $y1
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set margin [dict get $inset $level]
-        rect via$level [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
-    }
-}
-
-proc place {cell name x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
 }
 
 # a cap_cmim centred on (x, y); the generator stops at 30 um a side, the kit at 5625 um2 (MIM.g)
 proc mim {name w l x y} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
     place $cell $name $x $y
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc start {cell} {
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
-    drc off
 }
 
 # Floorplan shared by both levels, in um from the lower-left corner of the core. The row holds
@@ -121,7 +81,7 @@ proc draw_antq_resonators {} {
     draw_bias_route
     draw_code_route
     label_pins [resonator_pins]
-    save antq_resonators
+    finish antq_resonators
 }
 
 # a layer or a stack (stackN-M) on the left half, or its mirror image
@@ -232,11 +192,12 @@ proc resonator_pins {} {
     return $pins
 }
 
+# pins get metal of the top cell under their labels
 proc label_pins {pins} {
     foreach {name layer x0 y0 x1 y1} $pins {
         rect $layer $x0 $y0 $x1 $y1
-        pin $name $layer $x0 $y0 $x1 $y1
     }
+    label_ports $pins
 }
 
 # The J-inverter over the resonators. C01 and C23 hang their top plates from the res bars and
@@ -283,7 +244,7 @@ proc draw_antq_core {} {
     }
 
     label_pins [concat $pins [resonator_pins]]
-    save antq_core
+    finish antq_core
 }
 
 draw_antq_qcell

@@ -46,151 +46,109 @@ proc draw_antq_qcell {} {
     set c2_vdd_left 20.0
     set c2_feed 10.0
 
-    set rect {{layer x0 y0 x1 y1} {
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-    }}
-
-    # Metals fill the box and each via sits inside by its inset. TopVia1 needs
-    # 0.42 um of TopMetal1 around the cut, and Magic only keeps 0.1 um.
-    set stack {{from to x0 y0 x1 y1} {
-        set inset {via1 0.06 via2 0.06 via3 0.06 via4 0.06 via5 0.35 via6 0.05}
-        for {set level $from} {$level <= $to} {incr level} {
-            box values ${x0}um ${y0}um ${x1}um ${y1}um
-            paint m$level
-        }
-        for {set level $from} {$level < $to} {incr level} {
-            set margin [dict get $inset via$level]
-            box values [expr {$x0 + $margin}]um [expr {$y0 + $margin}]um \
-                [expr {$x1 - $margin}]um [expr {$y1 - $margin}]um
-            paint via$level
-        }
-    }}
-
-    set place {{name device x y args} {
-        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent ${x}um ${y}um
-        identify $name
-        select clear
-    }}
-
-    set port {{name layer x0 y0 x1 y1} {
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        label $name c $layer
-        select area label
-        port make
-        select clear
-    }}
-
-    cellname create antq_qcell
-    load antq_qcell
-    box values 0 0 0 0
-    drc off
+    start antq_qcell
 
     # devices
     # The generator stops cap_cmim at 30 um a side, but the kit allows 5625 um2 per MIM (MIM.g).
-    apply $place C1 cap_cmim $c1_x $c1_y w 60 l 60
-    apply $place C2 cap_cmim $c2_x $c2_y w 36.5 l 36.5
-    apply $place M1 sg13_lv_nmos $fet_x $fet_y w 2 l 0.13 nf $fingers \
-        topc 1 botc 0 viadrn 0 viagate 0
-    apply $place R1 rhigh $r1_x $r1_y w 0.5 l 15 bar 0 guard 0
-    apply $place R2 rppd $r2_x $r2_y w 1 l 1.1 bar 0 guard 0
+    place [magic::gencell_makecell sg13g2::cap_cmim w 60 l 60] C1 $c1_x $c1_y
+    place [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5] C2 $c2_x $c2_y
+    set transistor [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf $fingers \
+                        topc 1 botc 0 viadrn 0 viagate 0]
+    place $transistor M1 $fet_x $fet_y
+    place [magic::gencell_makecell sg13g2::rhigh w 0.5 l 15 bar 0 guard 0] R1 $r1_x $r1_y
+    place [magic::gencell_makecell sg13g2::rppd w 1 l 1.1 bar 0 guard 0] R2 $r2_x $r2_y
 
     # substrate ring
     set right [expr {$width - $ring}]
     set top [expr {$height - $ring}]
     foreach {x0 y0 x1 y1} [list 0 0 $width $ring  0 $top $width $height \
                                0 0 $ring $height  $right 0 $width $height] {
-        apply $rect m1 $x0 $y0 $x1 $y1
+        rect m1 $x0 $y0 $x1 $y1
         set x0 [expr {max($x0, 0.2)}]
         set y0 [expr {max($y0, 0.2)}]
         set x1 [expr {min($x1, $width - 0.2)}]
         set y1 [expr {min($y1, $height - 0.2)}]
-        apply $rect psd $x0 $y0 $x1 $y1
-        apply $rect psc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+        rect psd $x0 $y0 $x1 $y1
+        rect psc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
     }
 
     # vss and vdd straps
     foreach layer {m1 m2 m3} {
-        apply $rect $layer 0 0 $width $vss_top
+        rect $layer 0 0 $width $vss_top
     }
-    apply $stack 1 3 $strap_end 0 [expr {$width - $strap_end}] $vss_top
+    stack 1 3 $strap_end 0 [expr {$width - $strap_end}] $vss_top
     foreach layer {m2 m3} {
-        apply $rect $layer 0 $vdd_bottom $width $vdd_top
+        rect $layer 0 $vdd_bottom $width $vdd_top
     }
-    apply $stack 2 3 $strap_end $vdd_bottom [expr {$width - $strap_end}] $vdd_top
+    stack 2 3 $strap_end $vdd_bottom [expr {$width - $strap_end}] $vdd_top
 
     # gate bar over the top poly contacts
-    apply $rect m1 [expr {$fet_x - 6.0}] [expr {$fet_y + 1.045}] \
+    rect m1 [expr {$fet_x - 6.0}] [expr {$fet_y + 1.045}] \
         [expr {$fet_x + 6.0}] [expr {$fet_y + 1.5}]
 
     # tap: the 13 strips with the outer ends, down to an M1 bar
     for {set k 0} {$k <= $fingers} {incr k 2} {
         set x [expr {$fet_x - 6.12 + $k * $pitch}]
-        apply $rect m1 [expr {$x - 0.13}] [expr {$fet_y - 1.4}] [expr {$x + 0.13}] [expr {$fet_y - 1.0}]
+        rect m1 [expr {$x - 0.13}] [expr {$fet_y - 1.4}] [expr {$x + 0.13}] [expr {$fet_y - 1.0}]
     }
-    apply $rect m1 [expr {$fet_x - 6.25}] [expr {$fet_y - 1.9}] [expr {$tap_left + 0.1}] [expr {$fet_y - 1.4}]
+    rect m1 [expr {$fet_x - 6.25}] [expr {$fet_y - 1.9}] [expr {$tap_left + 0.1}] [expr {$fet_y - 1.4}]
 
     # vdd: the 12 inner strips on M2, down to an M2 bar and an M3 run to the strap
     for {set k 1} {$k < $fingers} {incr k 2} {
         set x [expr {$fet_x - 6.12 + $k * $pitch}]
-        apply $rect m2 [expr {$x - 0.1}] [expr {$fet_y - 2.2}] [expr {$x + 0.1}] [expr {$fet_y - 1.0}]
+        rect m2 [expr {$x - 0.1}] [expr {$fet_y - 2.2}] [expr {$x + 0.1}] [expr {$fet_y - 1.0}]
     }
-    apply $rect m2 [expr {$fet_x - 5.71}] [expr {$fet_y - 3.0}] [expr {$fet_x + 5.71}] [expr {$fet_y - 2.2}]
-    apply $stack 2 3 [expr {$fet_x - 2.0}] [expr {$fet_y - 3.0}] [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
-    apply $rect m3 [expr {$fet_x - 2.0}] $vdd_bottom [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
+    rect m2 [expr {$fet_x - 5.71}] [expr {$fet_y - 3.0}] [expr {$fet_x + 5.71}] [expr {$fet_y - 2.2}]
+    stack 2 3 [expr {$fet_x - 2.0}] [expr {$fet_y - 3.0}] [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
+    rect m3 [expr {$fet_x - 2.0}] $vdd_bottom [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
 
     # substrate tie beside the transistor (LU.b), strapped to the ring
-    apply $rect m1 [expr {$fet_x + 3.4}] [expr {$fet_y + 2.3}] $width [expr {$fet_y + 3.3}]
-    apply $rect psd [expr {$fet_x + 3.5}] [expr {$fet_y + 2.4}] [expr {$fet_x + 10.5}] [expr {$fet_y + 3.2}]
-    apply $rect psc [expr {$fet_x + 3.65}] [expr {$fet_y + 2.55}] [expr {$fet_x + 10.35}] [expr {$fet_y + 3.05}]
+    rect m1 [expr {$fet_x + 3.4}] [expr {$fet_y + 2.3}] $width [expr {$fet_y + 3.3}]
+    rect psd [expr {$fet_x + 3.5}] [expr {$fet_y + 2.4}] [expr {$fet_x + 10.5}] [expr {$fet_y + 3.2}]
+    rect psc [expr {$fet_x + 3.65}] [expr {$fet_y + 2.55}] [expr {$fet_x + 10.35}] [expr {$fet_y + 3.05}]
 
     # tap up to TopMetal2 and on to the top edge
-    apply $stack 1 7 $tap_left $tap_bottom [expr {$tap_left + 4.0}] [expr {$tap_bottom + 4.0}]
-    apply $rect m7 $tap_left $tap_bottom $tap_right $height
+    stack 1 7 $tap_left $tap_bottom [expr {$tap_left + 4.0}] [expr {$tap_bottom + 4.0}]
+    rect m7 $tap_left $tap_bottom $tap_right $height
 
     # gate: R2 bottom head onto the gate bar
-    apply $rect m1 [expr {$r2_x - 0.4}] [expr {$fet_y + 1.4}] [expr {$r2_x + 0.4}] [expr {$r2_y - 0.8}]
+    rect m1 [expr {$r2_x - 0.4}] [expr {$fet_y + 1.4}] [expr {$r2_x + 0.4}] [expr {$r2_y - 0.8}]
 
     # loop: R2 and R1 top heads up to the C1 bottom plate, with Via4 clear of the MIM
     foreach {x head} [list $r2_x [expr {$r2_y + 0.605}] $r1_x [expr {$r1_y + 7.555}]] {
-        apply $rect m2 [expr {$x - 0.3}] $head [expr {$x + 0.3}] [expr {$c1_plate_bottom + 0.4}]
-        apply $stack 2 5 [expr {$x - 0.5}] [expr {$c1_plate_bottom - 0.6}] \
+        rect m2 [expr {$x - 0.3}] $head [expr {$x + 0.3}] [expr {$c1_plate_bottom + 0.4}]
+        stack 2 5 [expr {$x - 0.5}] [expr {$c1_plate_bottom - 0.6}] \
             [expr {$x + 0.5}] [expr {$c1_plate_bottom + 0.4}]
     }
 
     # bias: R1 bottom head down to M4 and on to the bottom edge
     set head [expr {$r1_y - 7.555}]
-    apply $rect m2 [expr {$r1_x - 0.3}] [expr {$head - 1.4}] [expr {$r1_x + 0.3}] $head
-    apply $stack 2 4 [expr {$r1_x - 0.5}] [expr {$head - 1.4}] [expr {$r1_x + 0.5}] [expr {$head - 0.4}]
-    apply $rect m4 [expr {$bias_x - 0.5}] 0 [expr {$bias_x + 0.5}] [expr {$head - 0.4}]
+    rect m2 [expr {$r1_x - 0.3}] [expr {$head - 1.4}] [expr {$r1_x + 0.3}] $head
+    stack 2 4 [expr {$r1_x - 0.5}] [expr {$head - 1.4}] [expr {$r1_x + 0.5}] [expr {$head - 0.4}]
+    rect m4 [expr {$bias_x - 0.5}] 0 [expr {$bias_x + 0.5}] [expr {$head - 0.4}]
 
     # C2 bottom plate (vss): Metal5 tab over the vdd strap, down to the vss strap
     set x1 [expr {$c2_vss_left + $c2_feed}]
-    apply $rect m5 $c2_vss_left 0.3 $x1 [expr {$c2_plate_bottom + 0.1}]
-    apply $stack 3 5 $c2_vss_left 0.3 $x1 [expr {$vss_top - 0.3}]
+    rect m5 $c2_vss_left 0.3 $x1 [expr {$c2_plate_bottom + 0.1}]
+    stack 3 5 $c2_vss_left 0.3 $x1 [expr {$vss_top - 0.3}]
 
     # C2 top plate (vdd): TopMetal2 bridge to a stack on the vdd strap
     set x1 [expr {$c2_vdd_left + $c2_feed}]
-    apply $stack 6 7 $c2_vdd_left [expr {$c2_top_plate + 0.5}] $x1 [expr {$c2_top_plate + 3.7}]
-    apply $rect m7 $c2_vdd_left $vdd_bottom $x1 [expr {$c2_top_plate + 3.7}]
-    apply $stack 3 7 $c2_vdd_left $vdd_bottom $x1 [expr {$vdd_top + 0.1}]
+    stack 6 7 $c2_vdd_left [expr {$c2_top_plate + 0.5}] $x1 [expr {$c2_top_plate + 3.7}]
+    rect m7 $c2_vdd_left $vdd_bottom $x1 [expr {$c2_top_plate + 3.7}]
+    stack 3 7 $c2_vdd_left $vdd_bottom $x1 [expr {$vdd_top + 0.1}]
 
     # res: TopMetal2 from the C1 top plate to the top edge
-    apply $stack 6 7 $res_left $res_bottom $res_right $c1_top_plate
-    apply $rect m7 $res_left $res_bottom $res_right $height
+    stack 6 7 $res_left $res_bottom $res_right $c1_top_plate
+    rect m7 $res_left $res_bottom $res_right $height
 
-    # ports
-    apply $port res m7 $res_left [expr {$height - 1.0}] $res_right $height
-    apply $port tap m7 $tap_left [expr {$height - 1.0}] $tap_right $height
-    apply $port bias m4 [expr {$bias_x - 0.5}] 0 [expr {$bias_x + 0.5}] 1.0
-    apply $port vdd m3 0 $vdd_bottom $strap_end $vdd_top
-    apply $port vss m3 0 0 $strap_end $vss_top
+    # ports, in the schematic's order
+    set pin_bottom [expr {$height - 1.0}]
+    label_ports [list res m7 $res_left $pin_bottom $res_right $height \
+                     tap m7 $tap_left $pin_bottom $tap_right $height \
+                     bias m4 [expr {$bias_x - 0.5}] 0 [expr {$bias_x + 0.5}] 1.0 \
+                     vdd m3 0 $vdd_bottom $strap_end $vdd_top \
+                     vss m3 0 0 $strap_end $vss_top]
 
-    select top cell
-    save antq_qcell
-    foreach child [cellname list children antq_qcell] {
-        writeall force $child
-    }
+    finish antq_qcell
 }

@@ -4,7 +4,9 @@ The core is everything of the filter but its two tapped inductors: both Q-enhanc
 banks, the bias DAC, the supply decoupling and the J-inverter's coupling capacitors. It measures
 263.4 x 172.2 um (0.0454 mm^2, against a budget of 0.06 mm^2) and is drawn in Magic by
 layout/antq_core.tcl, which places the kit's own device generators and paints the wires between
-them. `make layout` runs it and writes one GDS per cell into build/gds. A plot of it is in
+them. It sources one script per leaf and layout/draw.tcl, the few drawing procedures that every
+cell shares (a rectangle, a via stack, a placed cell, the ports). `make layout` runs it and writes
+one GDS per cell into build/gds. A plot of it is in
 doc/img/antq_core.png, made by layout/plot.py.
 
 ![antq core](img/antq_core.png)
