@@ -148,3 +148,39 @@ carries and the test or run that checks it.
        as ``gm_over_bound_schematic``. The loop gates are probed by their flattened names on an
        extraction (``xres.xq1_gate``).
      - stability and zin benches on the extraction
+
+Figures on the extracted core
+-----------------------------
+
+The repairs R8 to R11 and T1 to T4, as they stand on the extraction, from
+``signoff run signoff/antq.toml`` and the three configurations of the drawn cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - id
+     - figure
+     - worst over the four corners
+   * - R8, T2
+     - ringing beyond 100 ns after the supply step, loop gates at the first step against their
+       operating point
+     - 5.7e-8 mV (ss_cold); ``gate_settled_ratio`` 1.00 at every corner
+   * - R9
+     - libngspice found by ``NGSPICE_LIBRARY`` or the loader
+     - every command bench ran in CI on a clean clone
+   * - R10, T1
+     - ``tuning_span``
+     - 320.8 MHz at ff_cold (limit 300 MHz)
+   * - R11
+     - ``repeat_diff_db`` of the tone bench
+     - 0 dB at every corner
+   * - T3
+     - CI wall time per configuration
+     - printed by ``make test``, in the README
+   * - T4
+     - ``stability_re_zin`` on the extraction, ``gm_over_bound_schematic``
+     - 0.94 ohm (ss_cold); 0.20 to 0.44
+   * - S1
+     - ``stability_re_zin`` in signoff/antq_resonators.toml
+     - 0.94 ohm (ss_cold)

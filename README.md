@@ -161,4 +161,8 @@ far, and the design review findings.
 
 `.ci/run` checks the tools, builds a Python environment with numpy, pytest and klayout, netlists
 the cells, draws the core and runs `make test`, which prints the wall time of each configuration.
-CI_TIME_PLACEHOLDER
+In the sign-off runs of this commit on this machine (8 cores), signoff/antq.toml took 446 s,
+signoff/antq_bias.toml 157 s, signoff/antq_resonators.toml 43 s and signoff/antq_core.toml 47 s.
+Most of the time goes into transients: the DAC staircase of 30 mismatch samples at four corners,
+which both antq.toml and antq_bias.toml run, and the stability bench's supply steps. The planted
+faults aim at the AC rows, so each costs well under a minute.

@@ -37,8 +37,18 @@ There is no cascode. At ss_cold and 1.08 V the code-31 headroom is about 0.39 V,
 20 mV, and the unit source keeps about 0.37 V of Vsd, which is enough for one saturated device and not
 for two.
 
-Estimated wire loads are 10 fF on `bias` (the summing bus along the array and the run to the replica) and
-5 fF on the PMOS gate line `pgate`.
+The first cut carried estimated wire loads of 10 fF on `bias` and 5 fF on `pgate`. The drawn cell
+replaces them by its extraction.
+
+## Layout
+
+layout/antq_bias.tcl draws the cell in 124 x 24.2 um. The 31 output units and the 5 reference
+units stand in one row of 38 columns, each unit above its own switch, in common-centroid order with
+a dummy at each end (by bit, D 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 0 R 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 D,
+where R is a reference unit). The dummies have every terminal on vdd. The replica of M1 sits at the
+right end of the row, the input mirror and the five bit inverters at the left. The switch drains
+and gates drop to Metal2 tracks under the row, `bias` leaves along the top edge on Metal3, and the
+extraction puts 234 fF of wiring on the cell.
 
 ## Unit size
 
@@ -81,3 +91,7 @@ The DNL with the one-finger replica was 0.053 to 0.069 LSB at the other three co
 of headroom at ss_cold. The replica does not carry the measured current, so the DNL should move
 little, and the larger replica only lowers V(bias). The other corners with the new replica come
 from the sign-off run.
+
+On the drawn cell, extracted, `signoff run signoff/antq_bias.toml` (30 samples at each corner, the
+DAC loaded by both extracted qcells) gives a worst DNL of 0.072 LSB at tt, 0.063 at ss_hot, 0.085
+at ss_cold and 0.080 at ff_cold, all at sample 4, against 0.5 LSB.

@@ -17,7 +17,7 @@ doc/img/antq_core.png, made by layout/plot.py.
 |---|---|---|---|
 | antq_qcell | layout/antq_qcell.tcl | 72 x 109 | M1 (24 fingers), C1 (one 60 x 60 um MIM), C2, R1, R2 |
 | antq_capbank | layout/antq_capbank.tcl | 59.7 x 109 | CF, 15 units in two interleaved rows, 8 inverters |
-| antq_bias | layout/antq_bias.tcl | 124 x 24.2 | 31 DAC units and 4 reference units in one row, the mirror, the replica of M1 |
+| antq_bias | layout/antq_bias.tcl | 124 x 24.2 | 31 DAC units and 5 reference units in one row, the mirror, the replica of M1 |
 | antq_resonators | layout/antq_core.tcl | 263.4 x 172.2 | two qcells, two banks, the DAC, the decoupling, every route |
 | antq_core | layout/antq_core.tcl | 263.4 x 172.2 | antq_resonators with C01, C12A, C12B and C23 |
 
@@ -67,7 +67,21 @@ Each cell passes the kit's KLayout DRC and LVS against its schematic in its own 
 antq_core (signoff/antq_core.toml), antq_resonators (signoff/antq_resonators.toml), antq_bias and
 antq_qcell (signoff/antq_bias.toml). The bank is checked where it is used, inside the two levels
 above. Every bench of signoff/antq.toml simulates Magic's extraction with capacitance only, so
-the metal's resistance is not in any figure.
+the metal's resistance is not in any figure. The extraction puts this much wiring capacitance on
+each cell (the `wiring_fF` figures of the sign-off runs):
+
+| cell | wiring |
+|---|---|
+| antq_core | 1775 fF |
+| antq_resonators | 1737 fF |
+| antq_bias | 234 fF |
+| antq_qcell | 124 fF |
+
+The run folders show what the benches simulate. In build/signoff/antq/spec/filter/tt/cells.spice,
+and likewise for the tone bench, the netlist is the one subcircuit `antq_core, extracted by Magic`,
+with nets such as `xres_xq1_gate`. The stability bench's holds the extractions of antq_core and
+antq_resonators, and its resonators-alone deck instantiates the latter, whose flattened loop-gate
+nets (`xres.xq1_gate`) it probes at the operating point.
 
 Magic leaves three things out of the GDS of a resistor that layout/fix_gds.py puts back: the
 EXTBlock of rppd and rhigh, rhigh's nSD, and, where a resistor cell is written as part of a larger
