@@ -161,8 +161,9 @@ far, and the design review findings.
 
 `.ci/run` checks the tools, builds a Python environment with numpy, pytest and klayout, netlists
 the cells, draws the core and runs `make test`, which prints the wall time of each configuration.
-In the sign-off runs of this commit on this machine (8 cores), signoff/antq.toml took 446 s,
-signoff/antq_bias.toml 157 s, signoff/antq_resonators.toml 43 s and signoff/antq_core.toml 47 s.
+The whole run on a clean clone took 611 s on this machine (8 cores): signoff/antq.toml 387 s,
+signoff/antq_bias.toml 130 s, signoff/antq_core.toml 41 s and signoff/antq_resonators.toml 38 s,
+the rest being the Python environment, the netlists, the layout and the unit tests.
 Most of the time goes into transients: the DAC staircase of 30 mismatch samples at four corners,
 which both antq.toml and antq_bias.toml run, and the stability bench's supply steps. The planted
 faults aim at the AC rows, so each costs well under a minute.
