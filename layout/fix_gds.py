@@ -1,6 +1,6 @@
 """Add the resistor implant layers that Magic leaves out of IHP SG13G2 GDS.
 
-Usage: $PYTHON_EXE layout/parts/fix_gds.py IN.gds OUT.gds
+Usage: python3 layout/fix_gds.py IN.gds OUT.gds
 
 Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so the kit's
 DRC and Magic's own GDS reader no longer see a resistor. We redraw them as the
