@@ -6,9 +6,9 @@ from benches.common import Corner, figure, run, trimmed_codes
 from benches.resonators import least_re_zin, raised_code, schematic_gm_over_bound
 
 
-def report_zin(corner):
-    """Trim, then Re(Zin) at trim code + 2. Returns the codes tested and the loop gates'
-    operating point, or None where code + 2 lies beyond the DAC."""
+def report_zin(corner, stop_hz=10e9):
+    """Trim, then Re(Zin) at trim code + 2 up to `stop_hz`. Returns the codes tested and the
+    loop gates' operating point, or None where code + 2 lies beyond the DAC."""
     fc, bc = trimmed_codes(corner)
     raised = raised_code(bc)
     if raised is None:
@@ -17,7 +17,7 @@ def report_zin(corner):
         return None
     figure("bc_code_tested", raised)
 
-    value, where, gates = least_re_zin(corner, fc, raised)
+    value, where, gates = least_re_zin(corner, fc, raised, stop_hz)
     figure("re_zin_min_ohm", value)
     figure("re_zin_min_ghz", where / 1e9)
 

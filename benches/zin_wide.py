@@ -2,22 +2,12 @@
 
 import sys
 
-from benches.common import Corner, figure, run, trimmed_codes
-from benches.resonators import least_re_zin, raised_code
+from benches.common import Corner, run
+from benches.zin import report_zin
 
 
 def main():
-    corner = Corner.from_environment()
-    fc, bc = trimmed_codes(corner)
-    raised = raised_code(bc)
-    if raised is None:
-        print(f"trim code + 2 = {bc + 2} lies beyond the DAC", flush=True)
-        return 1
-    figure("bc_code_tested", raised)
-    value, where, _ = least_re_zin(corner, fc, raised, stop_hz=40e9)
-    figure("re_zin_min_ohm", value)
-    figure("re_zin_min_ghz", where / 1e9)
-    return 0
+    return 0 if report_zin(Corner.from_environment(), stop_hz=40e9) else 1
 
 
 if __name__ == "__main__":

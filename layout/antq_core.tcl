@@ -109,9 +109,7 @@ proc draw_supplies {} {
     rect m1 0 0 $width 2.0
     rect m3 0 0 $width 2.0
 
-    foreach side {left right} {
-        set flip [expr {$side eq "right"}]
-        set name [expr {$flip ? "XDEC2" : "XDEC1"}]
+    foreach flip {0 1} name {XDEC1 XDEC2} {
         set x [expr {$flip ? [mirror $decap(x)] : $decap(x)}]
         mim $name $decap(w) $decap(l) $x $decap(y)
 
