@@ -59,7 +59,7 @@ rolloff: build/xschem/antq_qcell.spice
 
 # The project's test command: unit tests, then the sign-off of every configuration.
 test: netlists layout model
-	python3 -m pytest -q trim/tests benches/tests spice/tests layout/tests model/tests
+	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; start=$$(date +%s); \

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from trim.fixture import FilterTester, filter_deck, hold_codes, macro_levels, set_temperature
 from trim.procedure import BIAS_CODES, FREQUENCY_CODES, check_code, trim_filter
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 ROOT = Path(__file__).resolve().parents[1]
 

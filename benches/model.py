@@ -15,7 +15,7 @@ from model.fit import (PORTS, FitError, as_record, fit_bank, fit_jinv, fit_reson
 from trim.fixture import reference_current
 from trim.measure import passband
 from trim.procedure import BIAS_CODES, CENTRE_HZ, FREQUENCY_CODES
-from trim.spice import NgspiceSession, analysis_temperatures
+from simulator.ngspice import NgspiceSession, analysis_temperatures
 
 FIT_SWEEP = "ac lin 51 2.2g 2.7g"
 COMPARE_SWEEP = "ac lin 181 1.6g 3.4g"

@@ -12,7 +12,7 @@ from model.card import BANK_FIELDS, RESONATOR_FIELDS, model_deck, osdi_files
 from model.fit import FitError
 from trim.measure import MeasurementError, loss_at_tone, passband
 from trim.procedure import BIAS_CODES, CENTRE_HZ, FREQUENCY_CODES
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 TEMPERATURES_C = range(-20, 90, 5)
 COLUMNS = "midpoint_mhz,bw3db_mhz,loss_db"

@@ -8,7 +8,7 @@ from benches.common import ROOT, BenchError, code_levels, includes
 from benches.curves import RE_ZIN, write_curve
 from benches.measure import least_real
 from trim.fixture import defined_subcircuits, macro_levels, reference_current
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 CMIM_F_PER_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 SCHEMATIC_CELLS = ("antq_qcell", "antq_capbank", "antq_bias", "antq_jinv")

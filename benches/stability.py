@@ -6,7 +6,7 @@ from benches.common import BenchError, Corner, figure, run
 from benches.measure import ringing
 from benches.resonators import loop_gates, resonators_deck
 from benches.zin import report_zin
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 SUPPLY_RANGE = (1.08, 1.32)
 STEP_AT = 10e-9

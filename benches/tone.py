@@ -8,7 +8,7 @@ from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, re
                             trimmed_session)
 from benches.measure import tone_amplitude
 from trim.fixture import filter_deck, reference_current
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 TONE_HZ = 2.44e9
 SOURCE_OHM = 50.0

@@ -11,7 +11,7 @@ from benches.common import (ROOT, BenchError, Corner, figure, move_to_corner, re
                             trimmed_session)
 from benches.measure import noise_figure_at_290k_db, noise_figure_db, value_at
 from trim.fixture import filter_deck
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 CHECK_HZ = 2.44e9
 SWEEP = "lin 901 0.5g 5g"

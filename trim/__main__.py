@@ -5,10 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from .fixture import filter_deck
+from .fixture import FilterTester, filter_deck
 from .measure import MeasurementError
 from .procedure import SWEEP_TONES_HZ, trim_filter
-from .spice import NgspiceSession, SpiceError
+from simulator.ngspice import NgspiceSession, SpiceError
 
 
 def _sweep_table(sweep):
@@ -65,7 +65,7 @@ def main():
         deck = filter_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
         (workdir / "trim.spice").write_text(deck)
         with NgspiceSession(deck, workdir, workdir / "trim_ngspice.log") as session:
-            result = trim_filter(session)
+            result = trim_filter(FilterTester(session))
     except (SpiceError, MeasurementError, FileNotFoundError) as error:
         log.write_text(f"trim failed: {error}\n")
         print(f"trim: simulation failed: {error}", file=sys.stderr)

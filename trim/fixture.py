@@ -7,7 +7,7 @@ import numpy as np
 
 from .measure import MeasurementError
 from .procedure import BIAS_CODES, FREQUENCY_CODES, Tester, check_code
-from .spice import NgspiceSession, SpiceError, analysis_temperatures
+from simulator.ngspice import NgspiceSession, SpiceError, analysis_temperatures
 
 TRIM_TEMPERATURE_C = 27.0
 TRIM_SUPPLY_V = 1.2

@@ -108,15 +108,10 @@ def sweep_frequency_codes(counter: _Counter, bias_code: int) -> FrequencySweep:
     return sweep
 
 
-def trim_filter(session_or_tester) -> TrimResult:
+def trim_filter(tester: Tester) -> TrimResult:
     """Run the trim at the tester's own conditions and return the codes to hold."""
-    tester = session_or_tester
     if not isinstance(tester, Tester):
-        from .fixture import FilterTester
-        from .spice import NgspiceSession
-        if not isinstance(tester, NgspiceSession):
-            raise TypeError(f"cannot trim through a {type(tester).__name__}")
-        tester = FilterTester(tester)
+        raise TypeError(f"cannot trim through a {type(tester).__name__}")
     counter = _Counter(tester)
     result = TrimResult()
     failures = []

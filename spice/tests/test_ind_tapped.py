@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from trim.spice import NgspiceSession
+from simulator.ngspice import NgspiceSession
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parents[2]
 FREQUENCY = 2.44e9

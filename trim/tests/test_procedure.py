@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -213,3 +217,11 @@ def test_sweep_tones():
     assert SWEEP_TONES_HZ.size == 181
     assert SWEEP_TONES_HZ[0] == 1.6e9 and SWEEP_TONES_HZ[-1] == 3.4e9
     assert np.all(np.diff(SWEEP_TONES_HZ) == 10e6)
+
+
+def test_procedure_knows_only_the_tester_interface():
+    probe = ("import sys, trim.procedure; "
+             "print(sorted(m for m in sys.modules if m.startswith(('simulator', 'trim.'))))")
+    run = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True,
+                         cwd=Path(__file__).resolve().parents[2])
+    assert run.stdout.strip() == "['trim.measure', 'trim.procedure']"

@@ -208,7 +208,7 @@ class NgspiceSession:
         environment = dict(os.environ)
         environment["PYTHONPATH"] = os.pathsep.join(
             [package] + [p for p in environment.get("PYTHONPATH", "").split(os.pathsep) if p])
-        starter = ("import sys; from trim.spice import _serve; "
+        starter = ("import sys; from simulator.ngspice import _serve; "
                    "_serve(int(sys.argv[1]), sys.argv[2], sys.argv[3])")
         self._process = subprocess.Popen(
             [sys.executable, "-X", "faulthandler", "-c", starter,
