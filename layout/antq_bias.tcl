@@ -62,7 +62,7 @@ proc draw_antq_bias {} {
     set switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 {*}$plain]
     set inverter_nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 {*}$plain]
     set mirror [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 2 nf 1 {*}$plain]
-    set replica [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 8 conn_gates 1 {*}$plain]
+    set replica [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 6 conn_gates 1 {*}$plain]
     load antq_bias
 
     # substrate ring, wide at the bottom as the vss strap
@@ -167,11 +167,11 @@ proc draw_antq_bias {} {
 
     # replica: inner diffusions and gates on bias, outer ones on vss as the schematic's as/ad assume
     place $replica MD $replica_x $replica_y 0
-    rect m1 [expr {$replica_x - 2.04}] [expr {$replica_y + 1.045}] [expr {$replica_x + 2.04}] [expr {$track(bias) + 0.2}]
-    rect m1 [expr {$replica_x - 2.17}] [expr {$replica_y - 1.7}] [expr {$width - $ring}] [expr {$replica_y - 1.3}]
-    foreach finger {-4 -3 -2 -1 0 1 2 3 4} {
+    rect m1 [expr {$replica_x - 1.53}] [expr {$replica_y + 1.045}] [expr {$replica_x + 1.53}] [expr {$track(bias) + 0.2}]
+    rect m1 [expr {$replica_x - 1.66}] [expr {$replica_y - 1.7}] [expr {$width - $ring}] [expr {$replica_y - 1.3}]
+    foreach finger {-3 -2 -1 0 1 2 3} {
         set x [expr {$replica_x + 0.51 * $finger}]
-        if {$finger % 2} {
+        if {$finger % 2 == 0} {
             rect m1 [expr {$x - 0.13}] [expr {$replica_y + 0.835}] [expr {$x + 0.13}] [expr {$replica_y + 1.045}]
             via via1 $x [expr {$track(bias) + 0.05}] 0.15 0.1
         } else {

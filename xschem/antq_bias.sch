@@ -17,10 +17,11 @@ switch gates of one bit, small
 since it is static} 140 -290 0 0 0.2 0.2 {}
 T {MU: unit source W=2u L=4u, 0.5 % current sigma at 2 uA and a high output resistance
 MS: series switch W=1u L=0.13u, drops about 20 mV at full scale} 480 -490 0 0 0.2 0.2 {}
-T {MD: 8 fingers of the qcell M1 (2u each,
+T {MD: 6 fingers of the qcell M1 (2u each,
 L=0.13u), so each M1 of 24 fingers carries
-3x the DAC current and the trim lands
-near mid-code} 2760 50 0 0 0.2 0.2 {}
+4x the DAC current and the trim keeps
+DAC codes spare at the slow-transistor,
+best-case-passive crossing} 2760 50 0 0 0.2 0.2 {}
 N -60 110 -20 110 {}
 N -140 40 -140 80 {}
 N -420 40 -140 40 {}
@@ -220,8 +221,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MT[5..1] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 80 0 0 {name=MD l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.64p ad=3.04p ps=23.64u pd=19.04u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 80 0 0 {name=MD l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.88p ad=2.28p ps=18.88u pd=14.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -210 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
