@@ -75,11 +75,10 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,dac stabil
 crossings: $(CROSSING_RUNS)
 	@cat $^ | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
 
-build/crossings/%.txt: netlists
+build/crossings/%.txt: netlists layout
 	@mkdir -p build/crossings
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
-	samples=$$([ $$bench = dac ] || echo --samples 0); \
-	signoff sim benches/crossings.toml $$bench --corner $$corner $$samples --out build/crossings/$* > $@.part 2>&1 \
+	signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$* > $@.part 2>&1 \
 	  && mv $@.part $@ || { cat $@.part; exit 1; }
 
 # one bench of a configuration at each corner, once outside CI, each in its own run folder:
