@@ -7,7 +7,7 @@ XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists layout model test clean rolloff crossings zin-wide plots datasheet-plots model-map \
-    model-temperature touchstone compression fom FORCE
+    model-temperature touchstone compression fom results-tables FORCE
 
 all: netlists layout model
 
@@ -140,6 +140,12 @@ FOM_VALUES ?= build/signoff/antq/spec/values.csv
 
 fom:
 	$(PYTHON) -m benches.fom --values $(FOM_VALUES)
+
+# the results tables of the README and the datasheet, from a sign-off run's values and trim codes
+RESULTS_RUN ?= build/signoff/antq
+
+results-tables:
+	$(PYTHON) -m benches.results_tables $(RESULTS_RUN)
 
 # the layout plot in doc/img, committed with this generator
 plots: layout
