@@ -8,10 +8,10 @@ because M1 works at Vds = vdd and the replica at Vds = Vgs).
 
 | port | direction | function |
 |---|---|---|
-| iref | in | reference current into the cell, 10 uA at 27 C, proportional to absolute temperature |
+| iref | in | reference current into the cell, proportional to absolute temperature (datasheet, Operating conditions) |
 | b0 to b4 | in | bias code, b0 is the LSB, CMOS levels at vdd, high switches a group on |
 | bias | out | gate bias of both qcells |
-| vdd, vss | supply | 1.2 V +-10 % |
+| vdd, vss | supply | supply and ground |
 
 ## Circuit
 
@@ -20,8 +20,9 @@ The reference source pushes its current into the pin, so the input is an NMOS di
 which is 2 uA at 27 C. We built the diode from the same unit device so that the ratio is set by a count of
 identical devices, which the layout can place inside the common-centroid array. MN1 and MN2 are
 W=4u L=2u. The long L keeps their currents equal although MN1 sits at Vds = Vgs and MN2 at 0.4 to
-0.55 V, and the wide W holds the iref pin near 0.4 V, so the source's 1 Mohm output resistance takes
-about 4 % of iref. This only scales the full scale, which the trim absorbs.
+0.55 V, and the wide W holds the iref pin low, so the reference source's own output resistance
+(datasheet, Operating conditions) takes only about 4 % of iref. This only scales the full scale,
+which the trim absorbs.
 
 Each of the 31 output units is a PMOS source (MUb_k, W=2u L=4u) with its own series PMOS switch (MSb_k,
 W=1u L=0.13u) to `bias`. Bit b drives 2^b units. The switch gates take the inverted bit from a small local
@@ -30,8 +31,10 @@ the code, and that is the current the testbench measures. Current steering to a 
 the supply current at full scale, so it was not used. The reference diode has always-on copies of the
 unit switch (MT1 to MT5), so reference and output units see the same series drop.
 
-The replica MD is sg13_lv_nmos W=16u L=0.13u in 8 fingers, a third of M1, so each cell draws about 6 uA a code and the trim lands near code 13 at tt. At code 0 nothing flows into it except
-the leakage of the 31 off switches, and `bias` rests near 0.16 V, well below threshold, so M1 is off.
+The replica MD is sg13_lv_nmos W=16u L=0.13u in 8 fingers, a third of M1, so each cell draws about
+6 uA a code. The bias code that the trim holds at each corner is in the generated results tables
+(datasheet, Results). At code 0 nothing flows into the replica except the leakage of the 31 off
+switches, and `bias` rests near 0.16 V, well below threshold, so M1 is off.
 
 There is no cascode. At ss_cold and 1.08 V the code-31 headroom is about 0.39 V, the switch takes about
 20 mV, and the unit source keeps about 0.37 V of Vsd, which is enough for one saturated device and not
@@ -47,8 +50,8 @@ units stand in one row of 38 columns, each unit above its own switch, in common-
 a dummy at each end (by bit, D 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 0 R 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 D,
 where R is a reference unit). The dummies have every terminal on vdd. The replica of M1 sits at the
 right end of the row, the input mirror and the five bit inverters at the left. The switch drains
-and gates drop to Metal2 tracks under the row, `bias` leaves along the top edge on Metal3, and the
-extraction puts 234 fF of wiring on the cell.
+and gates drop to Metal2 tracks under the row, and `bias` leaves along the top edge on Metal3. The
+layout design note gives the wiring capacitance that the extraction puts on the cell.
 
 ## Unit size
 
@@ -77,21 +80,14 @@ prints the worst |DNL| (each step over the mean step, minus one). It also prints
 `cell_ma_code31` (one qcell's current at code 31). Any measure that finds nothing fails the run, and the
 DNL arithmetic is checked on two staircases with known answers before the measured one.
 
-Figures are from the schematic, with 30 fixed-seed mismatch samples per corner.
-
-The first runs used a replica of one finger, which made each cell draw 1.2 to 2.1 mA at code 31,
-far over the 0.8 mA budget. With the 8-finger replica, `signoff sim signoff/antq.toml dac --corner tt`
-(30 samples) gives:
+On the schematic, with 30 fixed-seed mismatch samples, `signoff sim signoff/antq.toml dac --corner
+tt` gave this before the cell was drawn:
 
 | corner | worst DNL (LSB) | headroom at code 31 (V) | one qcell at code 31 (mA) |
 |---|---|---|---|
 | tt | 0.057 | 0.727 | 0.29 to 0.36 |
 
-The DNL with the one-finger replica was 0.053 to 0.069 LSB at the other three corners, with 0.378 V
-of headroom at ss_cold. The replica does not carry the measured current, so the DNL should move
-little, and the larger replica only lowers V(bias). The other corners with the new replica come
-from the sign-off run.
-
-On the drawn cell, extracted, `signoff run signoff/antq_bias.toml` (30 samples at each corner, the
-DAC loaded by both extracted qcells) gives a worst DNL of 0.072 LSB at tt, 0.063 at ss_hot, 0.085
-at ss_cold and 0.080 at ff_cold, all at sample 4, against 0.5 LSB.
+The other corners were not run on the schematic with this replica (the first replica's runs are in
+the design failures note). The extracted cell is judged at every corner by the sign-off, whose
+figures are in the datasheet's results, and signoff/antq_bias.toml judges the same row on the drawn
+cell alone, loaded by both extracted qcells.

@@ -10,7 +10,7 @@ once at 27 C and 1.2 V.
 |---|---|---|
 | res | inout | resonator node, top plates of every MIM |
 | f0 to f3 | in | frequency code, f0 is the LSB, CMOS levels at vdd |
-| vdd, vss | supply | 1.2 V +-10 % |
+| vdd, vss | supply | supply and ground |
 
 ## Unit
 
@@ -24,13 +24,13 @@ once at 27 C and 1.2 V.
 
 Each bit has two small inverters: the first makes off<b> (the inverted code), the second makes
 on<b>. Both reach the units only through rhigh resistors, so their drive strength does not matter
-at RF and every unit sees the same surroundings. The steps therefore stay equal within 0.1 fF at
-every corner.
+at RF and every unit sees the same surroundings. The steps are therefore equal on the schematic.
+The drawn bank's wiring spreads them a little (Layout).
 
 | device | size | value at tt | reason |
 |---|---|---|---|
-| CF | cap_cmim 17.2 x 17.2 um | 0.44 pF | places the trimmed 3-dB midpoint at 2.44 GHz near code 7 at tt on the extracted core |
-| C | cap_cmim 5.0 x 5.0 um | 37.5 fF | gives a 26.4 fF step on the drawn bank once the off switch's series capacitance is taken off |
+| CF | cap_cmim 17.2 x 17.2 um | 0.44 pF | places the trimmed 3-dB midpoint at 2.44 GHz near the middle of the code range at tt on the extracted core |
+| C | cap_cmim 5.0 x 5.0 um | 37.5 fF | sets the step of the drawn bank (Results) once the off switch's series capacitance is taken off |
 | M | sg13_lv_nmos W 16 um, L 0.13 um, ng 2 | about 40 ohm on | see below; ng = 2 puts the drain on the shared inner diffusion, which nearly halves its junction area |
 | RG | rhigh 0.5 x 40 um | 130 kohm | gate feed, lets the gate float at RF |
 | RP | rhigh 0.5 x 100 um | 324 kohm | pull-up of the drain from off<b> |
@@ -44,9 +44,9 @@ ends, 0.38 um shared between fingers). No instance has m other than 1.
 With the code low, off<b> is at vdd and RP pulls the drain up to vdd, so the switch's drain
 junction is reverse-biased by the full supply and its capacitance is lowest. With the code high,
 off<b> and the drain both sit at 0 V, so no DC current flows in RP. The gate is fed through RG
-because a gate held by the inverter alone (a few kohm) turns Cgd into a lossy path: in the sizing
-runs the off unit fell to a Q of about 15. With 130 kohm the gate follows the drain through Cgd,
-the off unit's Q is near 60 and the off capacitance drops slightly.
+because a gate held by the inverter alone (a few kohm) turns Cgd into a lossy path (design failures
+note). With RG the gate follows the drain through Cgd, the off unit's Q is near 60 and the off
+capacitance drops slightly.
 
 RP is a compromise. A longer resistor raises the off unit's Q but adds capacitance at the drain
 (about 5 fF at 100 um), which takes range away from every unit.
@@ -79,10 +79,10 @@ the TopMetal2 plane of res, which ends in the res pin at the top edge. RP and RG
 rhigh bars in full-height columns, because the generator's bent form draws SalBlock onto the end
 contacts.
 
-Neighbouring drains first coupled by about 0.35 fF each, so the step depended on the code (27.0
-to 28.5 fF). A vss mesh on Metal5 around every bottom plate and vss Metal2 bars over the switch
-drains brought the spread to 0.23 fF, at a cost of about 4 % of the range. The Metal5 and
-TopMetal1 sheets are cut into strips of less than 30 um, which the kit's slit rule (Slt.c) needs.
+A vss mesh on Metal5 around every bottom plate and vss Metal2 bars over the switch drains screen
+neighbouring drains from each other (design failures note), which holds the spread of the steps to
+0.23 fF at a cost of about 4 % of the range. The Metal5 and TopMetal1 sheets are cut into strips of
+less than 30 um, which the kit's slit rule (Slt.c) needs.
 
 The extraction puts about 7.1 fF on each drain (the first cut's schematic carried an estimate of
 2 fF) and 23 fF on res (estimate 25 fF). The schematic no longer carries these estimates.
@@ -100,16 +100,18 @@ fails, if any code gives no positive C and Q, or if the transient swing at res i
 The bench is a design bench and no locked row reads it. It is declared in the project
 configuration, so `signoff sim signoff/antq.toml capbank --corner CORNER` runs it.
 
-Schematic figures of the bank as first sized, with CF at 0.58 pF, from that command:
+The bank has not been run at the corners since its units were widened. The first sizing (4.69 um
+units and a larger CF, design failures note) gave these schematic figures with that command, and
+they show how the steps and Q move with the corner. The least Q is always at code 15.
 
 | corner | C code 0 | C code 8 | C code 15 | step min to max | Q code 0 | Q code 8 | Q code 15 | q_min |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 749.0 fF | 941.0 fF | 1109.1 fF | 23.99 to 24.01 fF | 274 | 140 | 109 | 109 |
-| ss_cold (1.08 V, -20 C, cap wcs) | 811.8 fF | 1027.2 fF | 1215.7 fF | 26.91 to 26.92 fF | 341 | 119 | 86 | 86 |
-| ff_cold (1.32 V, -20 C, cap bcs) | 685.3 fF | 854.2 fF | 1002.1 fF | 21.10 to 21.12 fF | 231 | 167 | 144 | 144 |
-| ss_hot (1.08 V, 85 C, cap wcs) | 812.5 fF | 1027.7 fF | 1215.9 fF | 26.88 to 26.90 fF | 303 | 101 | 73 | 73 |
+| tt | 749.0 fF | 941.0 fF | 1109.1 fF | 23.99 to 24.01 fF | 274 | 140 | 109 | 109 |
+| ss_cold | 811.8 fF | 1027.2 fF | 1215.7 fF | 26.91 to 26.92 fF | 341 | 119 | 86 | 86 |
+| ff_cold | 685.3 fF | 854.2 fF | 1002.1 fF | 21.10 to 21.12 fF | 231 | 167 | 144 | 144 |
+| ss_hot | 812.5 fF | 1027.7 fF | 1215.9 fF | 26.88 to 26.90 fF | 303 | 101 | 73 | 73 |
 
-The bank as built now (5.0 um units, CF 17.2 um), schematic against extracted at tt, from
+The bank as built now, schematic against extracted at tt, from
 `signoff sim signoff/antq.toml capbank --corner tt --schematic` and the same command without
 `--schematic`:
 
@@ -118,17 +120,11 @@ The bank as built now (5.0 um units, CF 17.2 um), schematic against extracted at
 | schematic, no wire loads | 580.5 fF | 815.2 fF | 1020.6 fF | 29.32 to 29.34 fF | 79.1 |
 | extracted | 646.6 fF | 858.7 fF | 1043.9 fF | 26.35 to 26.58 fF | 78.8 |
 
-The wiring adds 66 fF at code 0 and takes the range from 440 to 397 fF. The drawn core's own
-wiring on res lowered the whole band, so CF was cut from 17.95 to 17.2 um to bring the trimmed
-code back to 7 at tt (it had fallen to 6, with code 3 at the slow corners). The extraction holds
-capacitance only, so the metal's resistance in the res and vss paths is not in q_min.
+The wiring adds 66 fF at code 0 and takes the range from 440 to 397 fF. How that moved the band of
+the whole filter, and how CF was resized for it, is in the design failures note. The extraction
+holds capacitance only, so the metal's resistance in the res and vss paths is not in q_min.
 
-For the first sizing below, the range from code 0 to 15 was 360 fF at tt. The least Q is always at code 15. When the whole
-filter was centred, CF was cut to 0.52 pF, which moves every capacitance down by about 60 fF and
-leaves the steps as they were (tt: 688.8, 880.8 and 1048.9 fF at codes 0, 8 and 15, q_min 104,
-from `signoff sim signoff/antq.toml capbank --corner tt`).
-
-Crossings, run once:
+Crossings of the first sizing, run once:
 
 | case | command | C code 8 | step min to max | q_min |
 |---|---|---|---|---|
@@ -162,6 +158,7 @@ drain never acts as a source) and the gate stays well below threshold.
 ## Not done
 
 - No mismatch runs of the bank alone.
+- No corner or crossing runs of the bank as drawn. Those above are of the first sizing.
 - The bench is not a locked row, and its swing check prints figures without a limit.
 - The switch-width table comes from a one-unit deck that is not kept in the project.
 - Only the off switches are checked in transient. A connected unit's drain swings by a few tens

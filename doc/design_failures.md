@@ -5,27 +5,31 @@ not made again.
 
 ## Negative resistance above the band
 
-The first cell had the loop capacitor alone. The resonator-alone Zin sweep showed Re(Zin) negative
-from about 3.5 GHz up at the bias that gives the target loss (-4.6 ohm least at tt, `make rolloff`).
-The cause is that the negative conductance of the loop is nearly flat with frequency while the
-inductor's loss conductance falls as 1/f^2. A 350 ohm gate resistor was added, which rolls the loop
-off with the gate capacitance. The Q-enhancement cell design note has the comparison.
+The first cell had the loop capacitor alone. The resonator-alone Zin sweep (`make rolloff`) showed
+Re(Zin) negative above the band at the bias that gives the target loss. The cause is that the
+negative conductance of the loop is nearly flat with frequency while the inductor's loss
+conductance falls as 1/f^2. A gate resistor (R2) was added, which rolls the loop off with the gate
+capacitance. The Q-enhancement cell design note (The roll-off) has the comparison and its figures.
 
 ## Bias DAC too coarse after M1 was widened
 
 M1 went from 8 to 24 fingers to get more gm per unit current under the roll-off. The DAC's replica
-was still one finger, so each cell drew 48 uA a code, 1.2 to 2.1 mA at code 31 against the 0.8 mA
-budget, and the trim landed at code 2 with a step of over 30 % of the current. The replica is now 8
-fingers of M1, so a cell draws 3 times the DAC current. The trim lands at code 13 at tt and 17 at
-ff_cold.
+was still one finger, so each cell drew 48 uA a code, 1.2 to 2.1 mA at code 31 against the cell's
+current budget (Q-enhancement cell design note), and the trim landed at code 2 with a step of over
+30 % of the current. On the schematic that replica gave a worst DNL of 0.053 to 0.069 LSB at
+ss_hot, ss_cold and ff_cold, with 0.378 V of headroom at ss_cold. The replica is now 8 fingers of
+M1, so a cell draws 3 times the DAC current (bias DAC design note). The bias codes held with it are
+in the generated results tables (datasheet, Results).
 
 ## Bank centred on the unbiased filter
 
-With the fixed bank capacitor set for 0.94 pF of bank capacitance at the middle code, the
-trimmed filter sat at 2.39 GHz, because the cell's bias adds inductance (the gm R2 / wC term) and
-pulls the band down by about 40 MHz. The fixed capacitor was cut from 0.58 to 0.52 pF, which put
-the trimmed midpoint at 2.44 GHz near the middle of the code range at tt, with two codes spare at
-ff_cold. The drawn bank later needed a smaller one again (see below).
+With the fixed bank capacitor CF set for 0.94 pF of bank capacitance at the middle code, the
+trimmed filter sat at 2.39 GHz, because the cell's bias adds inductance and pulls the band down by
+about 40 MHz. CF was cut from 0.58 to 0.52 pF (18.53 um a side), which moved every bank
+capacitance down by about 60 fF (688.8, 880.8 and 1048.9 fF at codes 0, 8 and 15 at tt, least Q
+104, schematic) and put the trimmed midpoint at 2.44 GHz near the middle of the code range at tt,
+with two codes spare at ff_cold. The units then grew from 4.69 to 5.0 um a side for more span, with
+CF at 17.95 um, and the drawn bank needed a smaller CF again (see below).
 
 ## Noise analysis aborted
 
@@ -38,8 +42,8 @@ filter alone.
 
 With the switch gates driven straight from the local inverters, an off unit's Q dropped to about
 15, because the RF current through the off switch's gate capacitance returns through the
-inverter. A 130 kohm rhigh resistor in each gate feed brings it to about 60 (capacitor bank design
-note).
+inverter. An rhigh resistor in each gate feed (RG) lets the gate follow the drain and restores the
+Q (capacitor bank design note, Off-state bias).
 
 ## Drift between transients in one session
 
@@ -65,7 +69,7 @@ judges 100 to 150 ns after each step. It prints both loop gates at the first ste
 operating point and fails below 99 %, so an operating point that silently fell back to a
 transient is caught. A short power-up from 0 V stays as the start-up check of the bias: V(bias)
 must reach 90 % of its operating point within 1 us. The first try of that check allowed 50 ns and
-failed at 18 %, because the PMOS gate line of the DAC (36 gates of 2 x 4 um) charges from the 10 uA
+failed at 18 %, because the PMOS gate line of the DAC (36 gates of 2 x 4 um) charges from the reference
 mirror in about 150 ns.
 
 ## Resistors lost in the assembled core
@@ -86,9 +90,9 @@ abut, which failed M2.b. Both shapes are vss, so the core fills the gap with Met
 
 In the first drawn bank neighbouring drains coupled by about 0.35 fF each, so a unit's step
 depended on which neighbours were on (27.0 to 28.5 fF). A vss mesh on Metal5 around every bottom
-plate and vss Metal2 bars over the switch drains bring the spread to 0.23 fF, for about 4 % of the
-range. The full-width vss sheets then failed the slit rule (Slt.c), so they are cut into strips of
-less than 30 um.
+plate and vss Metal2 bars over the switch drains took most of that coupling away, at a small cost
+in range (capacitor bank design note, Layout). The full-width vss sheets then failed the slit rule
+(Slt.c), so they are cut into strips.
 
 ## Lost net names in the extracted bank
 
@@ -100,11 +104,12 @@ nets carry labels in the layout, so the extraction keeps the schematic's names.
 
 On the first extraction the trim held frequency code 6 at tt and 3 at both slow corners (8 and 5
 on the schematic), and the span at ff_cold fell to 307 MHz against the 300 MHz row. The drawn
-wiring adds about 66 fF to each bank at code 0, mostly on the switch drains, which lowers the whole
-band and shrinks the bank's share of the resonator's capacitance. CF was cut from 17.95 to 17.2 um
-(about 40 fF less), which brings the trimmed code back to 7 at tt, 5 at ss_cold and 11 at ff_cold,
-and the span at ff_cold to 321 MHz (`signoff sim signoff/antq.toml filter --corner CORNER
---samples 0`, extracted).
+wiring adds capacitance to each bank at code 0 (capacitor bank design note, Results), mostly on the
+switch drains, which lowers the whole band and shrinks the bank's share of the resonator's
+capacitance. CF was cut from 17.95 um to its present size, about 40 fF less, which brought the
+trimmed frequency code back near the middle of its range and the span at ff_cold back above the
+row (`signoff sim signoff/antq.toml filter --corner CORNER --samples 0`, extracted). The held codes
+and the span are in the generated results tables (datasheet, Results).
 
 ## Code map that ignored the bias code
 
