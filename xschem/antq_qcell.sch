@@ -9,10 +9,11 @@ moderate inversion at the trim for the most gm
 per current; junction areas follow the finger
 layout with the source on both outer ends} 620 -170 0 0 0.2 0.2 {}
 T {C1: 5.4 pF loop capacitor holds the
-trimmed gm near half of C(R1+R2)/(M+L2)} 60 40 0 0 0.2 0.2 {}
-T {R2: 350 ohm into the gate capacitance puts
-a pole near 6 GHz, so the negative
-conductance falls above the band} 300 40 0 0 0.2 0.2 {}
+trimmed gm near half of C(Rw1+Rw2)/(M+L2),
+Rw1 and Rw2 the inductor's winding losses} 60 40 0 0 0.2 0.2 {}
+T {R2: 350 ohm into the gate capacitance
+(about 60 fF) puts a pole near 7.6 GHz, so
+the negative conductance falls above the band} 300 40 0 0 0.2 0.2 {}
 T {R1: about 50 kohm bias feed,
 loads res by only 20 uS and
 settles the gate in 0.3 us} 60 -100 0 0 0.2 0.2 {}
