@@ -45,9 +45,9 @@ replaces them by its extraction.
 
 ## Layout
 
-layout/antq_bias.tcl draws the cell in 124 x 24.2 um. The 31 output units and the 5 reference
-units stand in one row of 38 columns, each unit above its own switch, in common-centroid order with
-a dummy at each end (by bit, D 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 0 R 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 D,
+layout/antq_bias.tcl draws the cell, whose size is in the layout design note. The 31 output units
+and the 5 reference units stand in one row of 38 columns, each unit above its own switch, in
+common-centroid order with a dummy at each end (by bit, D 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 0 R 4 3 4 R 4 2 4 3 1 3 4 2 4 R 4 3 4 D,
 where R is a reference unit). The dummies have every terminal on vdd. The replica of M1 sits at the
 right end of the row, the input mirror and the five bit inverters at the left. The switch drains
 and gates drop to Metal2 tracks under the row, and `bias` leaves along the top edge on Metal3. The

@@ -71,13 +71,13 @@ than the unit's, because CF carries most of the capacitance.
 
 ### Layout
 
-The bank is drawn by layout/antq_capbank.tcl, 59.7 x 109 um. Eight tiles at a 7.2 um pitch hold two
-units each, and their MIMs form two rows at the top, over the switches and the top ends of the RP
-resistors. The rows are interleaved by bit (3 2 3 1 3 2 3 0 above and 3 2 3 1 3 2 3 below, with
-the empty slot mirroring the LSB unit), all in one orientation. CF hangs below the MIM rows, under
-the TopMetal2 plane of res, which ends in the res pin at the top edge. RP and RG are straight
-rhigh bars in full-height columns, because the generator's bent form draws SalBlock onto the end
-contacts.
+The bank is drawn by layout/antq_capbank.tcl, and its size is in the layout design note. Eight tiles
+at a 7.2 um pitch hold two units each, and their MIMs form two rows at the top, over the switches
+and the top ends of the RP resistors. The rows are interleaved by bit (3 2 3 1 3 2 3 0 above and 3 2
+3 1 3 2 3 below, with the empty slot mirroring the LSB unit), all in one orientation. CF hangs below
+the MIM rows, under the TopMetal2 plane of res, which ends in the res pin at the top edge. RP and RG
+are straight rhigh bars in full-height columns, because the generator's bent form draws SalBlock
+onto the end contacts.
 
 A vss mesh on Metal5 around every bottom plate and vss Metal2 bars over the switch drains screen
 neighbouring drains from each other (design failures note), which holds the spread of the steps to

@@ -25,7 +25,7 @@ widened the bank), before the core was drawn. The bank's own crossings are in it
 
 ## DAC (dac deck, 30 mismatch samples)
 
-| crossing | worst DNL (LSB, limit 0.5) | DAC current at code 31 (uA) | cell current at code 31 (mA) | mirror headroom (V) |
+| crossing | worst DNL (LSB) | DAC current at code 31 (uA) | cell current at code 31 (mA) | mirror headroom (V) |
 |---|---|---|---|---|
 | ff_hot_low | 0.048 | 83.4 to 89.5 | 0.351 to 0.417 | 0.676 to 0.688 |
 | ss_bcs_cold | 0.066 | 54.6 to 61.3 | 0.198 to 0.250 | 0.525 to 0.537 |
@@ -38,7 +38,7 @@ widened the bank), before the core was drawn. The bank's own crossings are in it
 The bench trims the whole filter, then drives each resonator alone at trim code + 2 and steps the
 supply from the operating point to the far end of its range and back.
 
-| crossing | codes fc / bc | bc tested | least Re(Zin) (ohm) at | gm over bound (schematic) | ringing (mV, limit 1) | gate settled |
+| crossing | codes fc / bc | bc tested | least Re(Zin) (ohm) at | gm over bound (schematic) | ringing (mV) | gate settled |
 |---|---|---|---|---|---|---|
 | ff_hot_low | 12 / 19 | 21 | 1.22 at 10 GHz | 0.41 | 2.9e-8 | 100 % |
 | ss_bcs_cold | 12 / 22 | 24 | 1.13 at 10 GHz | 0.35 | 2.2e-8 | 100 % |

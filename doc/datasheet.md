@@ -128,8 +128,7 @@ frequency code, up to the held code (circled). From the same runs.
 ![Re(Zin) of each resonator alone](img/re_zin.png)
 
 Re(Zin) of each resonator alone, its coupling capacitors open, at trim code + 2, from 0.1 to 10 GHz
-(stability bench of the sign-off run). The axis is linear within 1 ohm of zero and logarithmic
-beyond.
+(stability bench of the sign-off run). The axis is linear near zero and logarithmic beyond.
 
 ![output power against input power](img/compression.png)
 

@@ -54,7 +54,7 @@ doc/img, each 700 px wide:
 |---|---|
 | sparameters.png | \|S21\| (solid) and \|S11\| (dashed) against frequency, 2.40 to 2.48 GHz shaded |
 | trim_frequency.png | 3-dB midpoint against frequency code for both trim sweeps, the picked codes circled |
-| trim_bias.png | loss at 2.44 GHz against bias code, the held code circled, the 2.5 dB target as a line |
+| trim_bias.png | loss at 2.44 GHz against bias code, the held code circled, the trim's loss target as a line |
 | re_zin.png | Re(Zin) of res1 and res2 against frequency, on a scale that is linear below 1 ohm and logarithmic above |
 | compression.png | output power against input power, the 1-dB point circled |
 | dac.png | DAC supply current and DNL against code, the mean of the runs as a line and their range as a band |

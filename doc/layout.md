@@ -15,7 +15,7 @@ doc/img/antq_core.png, made by layout/plot.py.
 
 | cell | drawn by | size (um) | contents |
 |---|---|---|---|
-| antq_qcell | layout/antq_qcell.tcl | 72 x 109 | M1 (24 fingers), C1 (one 60 x 60 um MIM), C2, R1, R2 |
+| antq_qcell | layout/antq_qcell.tcl | 72 x 109 | M1 (24 fingers), C1 (one MIM), C2, R1, R2 |
 | antq_capbank | layout/antq_capbank.tcl | 59.7 x 109 | CF, 15 units in two interleaved rows, 8 inverters |
 | antq_bias | layout/antq_bias.tcl | 124 x 24.2 | 31 DAC units and 5 reference units in one row, the mirror, the replica of M1 |
 | antq_resonators | layout/antq_core.tcl | 263.4 x 172.2 | two qcells, two banks, the DAC, the decoupling, every route |

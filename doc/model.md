@@ -63,24 +63,25 @@ non-finite block run fails.
 The bench trims the transistor filter with the production procedure at 27 C and 1.2 V, holds the
 codes, and runs the filter at the corner's supply and temperature from 1.6 to 3.4 GHz. It then makes
 the block runs, fits the model, and runs the model between the same 50 ohm ports. It prints the
-absolute error of |S21| at 2.44 GHz as `s21_err_db`, which the specification holds to 0.5 dB at
-every corner, and the fitted figures at the held codes.
+absolute error of |S21| at 2.44 GHz as `s21_err_db`, which the specification limits at every
+corner, and the fitted figures at the held codes. The error at each corner is the model row of the
+datasheet's results.
 
-Results of `signoff run signoff/antq.toml` on 2026-12-23 (local run, extracted core, model fitted
-at each corner):
+The fitted figures at the held codes, from `signoff run signoff/antq.toml` on 2026-12-23 (local
+run, extracted core, model fitted at each corner), were:
 
-| corner | codes fc / bc | transistors (dB) | model (dB) | error (dB) | l_eq (nH) | r_loss (ohm) | r_neg (ohm) | c_res (fF) | c_bank (fF) | c01 / c12 (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 / 14 | -2.290 | -2.283 | 0.007 | 2.412 | 2.653 | 0.734 | 150.7 | 832.4 | 857.0 / 434.0 |
-| ss_hot | 5 / 11 | -2.422 | -2.417 | 0.005 | 2.411 | 2.660 | 0.577 | 147.3 | 847.2 | 942.2 / 476.5 |
-| ss_cold | 5 / 11 | -2.446 | -2.441 | 0.005 | 2.410 | 2.656 | 0.511 | 145.4 | 846.8 | 941.9 / 476.3 |
-| ff_cold | 11 / 22 | -2.185 | -2.176 | 0.009 | 2.414 | 2.649 | 0.993 | 156.5 | 850.5 | 772.0 / 391.3 |
+| corner | l_eq (nH) | r_loss (ohm) | r_neg (ohm) | c_res (fF) | c_bank (fF) | c01 / c12 (fF) |
+|---|---|---|---|---|---|---|
+| tt | 2.412 | 2.653 | 0.734 | 150.7 | 832.4 | 857.0 / 434.0 |
+| ss_hot | 2.411 | 2.660 | 0.577 | 147.3 | 847.2 | 942.2 / 476.5 |
+| ss_cold | 2.410 | 2.656 | 0.511 | 145.4 | 846.8 | 941.9 / 476.3 |
+| ff_cold | 2.414 | 2.649 | 0.993 | 156.5 | 850.5 | 772.0 / 391.3 |
 
-The columns are |S21| at 2.44 GHz and the fitted figures of resonator 1 and the bank at the held
-codes. Both resonators fit the same values, since they are drawn as mirror images and the run has
-no mismatch. l_eq is close to L1 + L2 + 2M = 2.4 nH of the inductor model, and r_loss to its two
-series resistances (2 x 1.23 ohm) plus the loading of the cell. The cell takes off 19 % (ss_cold)
-to 37 % (ff_cold) of the loss at the trim code.
+The columns are the fitted figures of resonator 1 and the bank. Both resonators fit the same
+values, since they are drawn as mirror images and the run has no mismatch. l_eq is close to
+L1 + L2 + 2M = 2.4 nH of the inductor model, and r_loss to the two winding losses Rw1 and Rw2
+(1.23 ohm each) plus the loading of the cell. The cell takes off 19 % (ss_cold) to 37 % (ff_cold)
+of the loss at the trim code.
 
 Over the whole sweep from 1.6 to 3.4 GHz the model stays within 0.26 dB of the transistors (ff_cold,
 at 2.0 GHz on the lower skirt), and within 0.14 dB from 2.2 to 2.7 GHz, as the datasheet's model

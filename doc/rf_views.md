@@ -40,15 +40,15 @@ codes. The bench fails if the two differ by more than 0.05 dB.
 
 Run: `make touchstone` (2026-12-23), extracted.
 
-| corner | codes fc / bc | S21 from the file (dB) | S21 from AC (dB) | difference (dB) |
-|---|---|---|---|---|
-| tt | 7 / 14 | -2.2896 | -2.2896 | -1.4e-8 |
-| ss_hot | 5 / 11 | -2.4221 | -2.4221 | -4.0e-7 |
-| ss_cold | 5 / 11 | -2.4460 | -2.4460 | -5.1e-7 |
-| ff_cold | 11 / 22 | -2.1852 | -2.1852 | 8.2e-8 |
+| corner | S21 from the file less S21 from AC (dB) |
+|---|---|
+| tt | -1.4e-8 |
+| ss_hot | -4.0e-7 |
+| ss_cold | -5.1e-7 |
+| ff_cold | 8.2e-8 |
 
 The difference is at the rounding of the file's seven digits, so the file and the sign-off bench
-describe the same circuit.
+describe the same circuit. The loss itself and the held codes are in the datasheet's results.
 
 ## Noise figure
 
@@ -72,18 +72,17 @@ F290 = 1 + (Fsp - 1) T / 290 K.
 Run: `make touchstone` (2026-12-23), extracted. The touchstone bench prints all three at the held
 codes and 2.44 GHz.
 
-| corner | temperature | sp NF, source at the circuit's temperature (dB) | sp NF referred to 290 K (dB) | .noise NF at 290 K (dB) |
-|---|---|---|---|---|
-| tt | 27 C | 4.025 | 4.116 | 4.116 |
-| ss_hot | 85 C | 3.615 | 4.156 | 4.156 |
-| ss_cold | -20 C | 3.465 | 3.151 | 3.151 |
-| ff_cold | -20 C | 4.833 | 4.445 | 4.445 |
+| corner | sp NF, source at the circuit's temperature (dB) | sp NF referred to 290 K (dB) |
+|---|---|---|
+| tt | 4.025 | 4.116 |
+| ss_hot | 3.615 | 4.156 |
+| ss_cold | 3.465 | 3.151 |
+| ff_cold | 4.833 | 4.445 |
 
-The two analyses agree to 1e-4 dB once both refer to 290 K. The sign-off row (filter.nf_db) keeps
+The bench's `.noise` figure at 290 K agreed with the second column to 1e-4 dB at every corner. The sign-off row (filter.nf_db) keeps
 the `.noise` figure at 290 K, because it is the standard definition that a system budget expects,
 it does not depend on how a simulator chooses its source temperature, and it needs no second
-session in the filter bench. In `signoff run signoff/antq.toml -j 2` (2026-12-23, extracted) the
-row reads 3.15 to 4.45 dB, worst at ff_cold (4.83 dB with the source at the circuit's temperature).
+session in the filter bench. The sign-off figures are in the datasheet's results.
 
 ## Compression
 
@@ -99,12 +98,16 @@ the last level and reports the point as beyond it.
 
 Run: `make compression` (2026-12-23), extracted.
 
-| corner | small-signal gain (dB) | gain change at 0 dBm (dB) | largest gain change (dB) | gain change at +10 dBm (dB) | input P1dB |
-|---|---|---|---|---|---|
-| tt | -2.291 | +0.18 | +0.89 at +8 dBm | +0.60 | beyond +10 dBm |
-| ss_hot | -2.425 | +0.12 | +0.52 at +8 dBm | +0.17 | beyond +10 dBm |
-| ss_cold | -2.449 | +0.19 | +0.79 at +8 dBm | +0.74 | beyond +10 dBm |
-| ff_cold | -2.187 | +0.29 | +1.41 at +8 dBm | +0.97 | beyond +10 dBm |
+| corner | gain change at 0 dBm (dB) | largest gain change (dB) | gain change at +10 dBm (dB) | input P1dB |
+|---|---|---|---|---|
+| tt | +0.18 | +0.89 at +8 dBm | +0.60 | beyond +10 dBm |
+| ss_hot | +0.12 | +0.52 at +8 dBm | +0.17 | beyond +10 dBm |
+| ss_cold | +0.19 | +0.79 at +8 dBm | +0.74 | beyond +10 dBm |
+| ff_cold | +0.29 | +1.41 at +8 dBm | +0.97 | beyond +10 dBm |
+
+The gain changes are against the sweep's own small-signal gain at -30 dBm. For comparison, the
+cells make up 0.4 to 1.1 dB of the loss at the held codes (the model's loss at bias code 0 against
+the held code, `make model-map`).
 
 The filter does not compress within the sweep at any corner. Its gain expands instead, by up to
 1.4 dB at +8 dBm, and only between +8 and +10 dBm does it start to fall again. Note that the gain
@@ -134,12 +137,15 @@ beyond +10 dBm at every corner, +10 dBm stands in for it and each FOM is a lower
 Runs: `signoff run signoff/antq.toml -j 2` for the values table, then `make compression` and
 `make fom` (all 2026-12-23), extracted.
 
-| corner | f0 (MHz) | BW / f0 | Pdc (mW) | NF (dB) | input P1dB | FOM (dB) |
-|---|---|---|---|---|---|---|
-| tt | 2449.1 | 0.351 | 0.470 | 4.12 | beyond +10 dBm | at least 110.6 |
-| ss_hot | 2430.1 | 0.381 | 0.348 | 4.16 | beyond +10 dBm | at least 111.5 |
-| ss_cold | 2433.7 | 0.382 | 0.238 | 3.15 | beyond +10 dBm | at least 114.1 |
-| ff_cold | 2443.8 | 0.312 | 0.735 | 4.45 | beyond +10 dBm | at least 108.8 |
+| corner | Pdc (mW) | input P1dB | FOM (dB) |
+|---|---|---|---|
+| tt | 0.470 | beyond +10 dBm | at least 110.6 |
+| ss_hot | 0.348 | beyond +10 dBm | at least 111.5 |
+| ss_cold | 0.238 | beyond +10 dBm | at least 114.1 |
+| ff_cold | 0.735 | beyond +10 dBm | at least 108.8 |
+
+The centre frequency, bandwidth and noise figure that went in come from the values table of that
+sign-off run, and `make fom` prints them beside each figure.
 
 These lie 19 to 31 dB above the paper's two filters, mostly because P1dB is at least 12 dB higher
 and the filter draws a third or less of their power. Note that the figure of merit rewards a
