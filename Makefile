@@ -9,6 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 .PHONY: all netlists layout model test clean rolloff crossings zin-wide plots datasheet-plots model-map \
     model-temperature touchstone compression fom results-tables FORCE
 
+.DEFAULT_GOAL := all
 all: netlists layout model
 
 netlists: $(CELLS:%=build/xschem/%.spice) $(DRAWN:%=build/schematic/%.spice)

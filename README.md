@@ -85,12 +85,13 @@ OpenVAF and the sign-off command `signoff` must be installed; `.ci/run` checks f
 the Python packages (numpy, pytest and the klayout module). The datasheet plots also need
 matplotlib, which CI does not install.
 
-Draw the core, extract it, trim the filter at the typical corner and print its figures:
+Build what every bench needs (the netlists, the drawn core and the compiled model), then trim the
+filter at the typical corner and print its figures:
 
-    make netlists layout && signoff sim signoff/antq.toml filter --corner tt
+    make && signoff sim signoff/antq.toml filter --corner tt
 
-`make layout` runs layout/antq_core.tcl in Magic and writes the GDS of every drawn cell into
-build/gds. The benches simulate Magic's extraction of those cells; `--schematic` runs the same
+`make` runs the xschem netlister, layout/antq_core.tcl in Magic (which writes the GDS of every
+drawn cell into build/gds) and OpenVAF. The benches simulate Magic's extraction of those cells; `--schematic` runs the same
 bench on the schematic instead.
 
 Run the tests, which are the unit tests of the trim, the bench measurements, the inductor model,
