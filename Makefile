@@ -1,5 +1,5 @@
 # antq build
-CELLS := antq_qcell antq_capbank antq_bias antq_jinv
+CELLS := antq_qcell antq_capbank antq_bias antq_jinv antq_pdet
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := antq_qcell antq_capbank antq_bias antq_resonators antq_core
