@@ -29,7 +29,8 @@ build/schematic/antq_resonators.spice: build/xschem/antq_qcell.spice build/xsche
 	@mkdir -p build/schematic
 	cat $^ > $@
 
-build/schematic/antq_core.spice: build/schematic/antq_resonators.spice build/xschem/antq_jinv.spice spice/antq_core.spice
+build/schematic/antq_core.spice: build/schematic/antq_resonators.spice build/xschem/antq_jinv.spice \
+    build/xschem/antq_pdet.spice spice/antq_core.spice
 	@mkdir -p build/schematic
 	cat $^ > $@
 

@@ -8,7 +8,7 @@ from benches.common import (ROOT, Corner, figure, hold_codes, move_to_corner, re
                             trimmed_session)
 from benches.curves import SPARAMETERS, write_curve, write_trim_path
 from benches.measure import noise_figure_db, value_at, worst_in_band
-from trim.fixture import filter_deck
+from trim.fixture import filter_deck, s_parameters
 from trim.measure import passband
 
 
@@ -37,6 +37,18 @@ def main():
         figure("s11_max_db", worst_in_band(freq, s11_db, 2.40e9, 2.48e9))
         figure("rej_1g5_db", -value_at(freq, s21_db, 1.5e9) - il)
         session.command("destroy all")
+
+        # the detectors' loading: the same sweep in trim mode
+        session.command(f"alter vden dc = {corner.vdd:.6g}")
+        session.command("ac lin 901 0.5g 5g")
+        s21_high, s11_high = s_parameters(session)
+        figure("den_s21_change_db",
+               abs(value_at(freq, 20 * np.log10(np.abs(s21_high)), 2.44e9) + il))
+        figure("den_s11_change_db",
+               abs(worst_in_band(freq, 20 * np.log10(np.abs(s11_high)), 2.40e9, 2.48e9)
+                   - worst_in_band(freq, s11_db, 2.40e9, 2.48e9)))
+        session.command("destroy all")
+        session.command("alter vden dc = 0")
 
         # bank span at the held bias code, codes 0 and 15
         midpoints = {}

@@ -12,7 +12,7 @@ from benches.resonators import each_driven_alone, resonators_deck
 from model.card import ModelTables, model_deck, osdi_files
 from model.fit import (PORTS, FitError, as_record, fit_bank, fit_jinv, fit_resonator,
                        read_block_run, split_loss, write_block_run, write_table)
-from trim.fixture import reference_current
+from trim.fixture import DETECTOR_READINGS, reference_current
 from trim.measure import passband
 from trim.procedure import BIAS_CODES, CENTRE_HZ, FREQUENCY_CODES
 from simulator.ngspice import NgspiceSession, analysis_temperatures
@@ -89,7 +89,10 @@ def core_deck(corner, fc, bc):
         f"Iref 0 iref dc {reference_current(corner.temp):.6g}",
         "Rref iref 0 1meg",
         "Cref iref 0 0.2p",
-        "xcore rfin rfout res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd 0 antq_core",
+        "Vden den 0 dc 0",
+        *(f"Rm{pin} {pin} 0 10meg" for pin in DETECTOR_READINGS),
+        "xcore rfin rfout res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 den vdet_in vdet_out",
+        "+ vdet_ref vdd 0 antq_core",
         "xind1 res1 tap1 0 ind_tapped",
         "xind2 res2 tap2 0 ind_tapped",
         *(f"Vp{port} {port} 0 dc 0 ac 0" for port in PORTS),

@@ -11,6 +11,7 @@ from simulator.ngspice import NgspiceSession, SpiceError, analysis_temperatures
 
 TRIM_TEMPERATURE_C = 27.0
 TRIM_SUPPLY_V = 1.2
+DETECTOR_READINGS = ("vdet_in", "vdet_out", "vdet_ref")
 MACRO_LEVELS = ("spice/ind_tapped.spice", "spice/antq_resonators.spice", "spice/antq_core.spice",
                 "spice/antq.spice")
 
@@ -66,11 +67,13 @@ def filter_deck(header, netlist, root, save=("v(rfin)", "v(rfout)")):
         "Rref iref 0 1meg",
         "Cref iref 0 0.2p",
         "",
-        "* code pins at CMOS levels",
+        "* code pins at CMOS levels, trim mode off, the detector readings into a voltmeter",
         *(f"Vfc{bit} fc{bit} 0 0" for bit in range(4)),
         *(f"Vbc{bit} bc{bit} 0 0" for bit in range(5)),
+        "Vden den 0 0",
+        *(f"Rm{pin} {pin} 0 10meg" for pin in DETECTOR_READINGS),
         "",
-        "xdut rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd 0 antq",
+        "xdut rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 den vdet_in vdet_out vdet_ref vdd 0 antq",
         "",
         ".option method=gear reltol=1e-4",
     ]

@@ -19,3 +19,9 @@ Rbias bias vss 1meg
 .subckt antq_jinv rfin res1 res2 rfout
 Rthrough rfin rfout 50
 .ends antq_jinv
+
+.subckt antq_pdet rfin rfout den vdet_in vdet_out vdet_ref vdd vss
+Rin vdet_in vss 1meg
+Rout vdet_out vss 1meg
+Rref vdet_ref vss 1meg
+.ends antq_pdet
