@@ -15,7 +15,7 @@ from trim.measure import MeasurementError
 PDET = "xdet rfin rfout den vdet_in vdet_out vdet_ref vdd 0 antq_pdet"
 RUN = 300e-9
 AVERAGED = 100e-9
-LAW_LEVELS_DBM = (-35.0, -28.0, -21.0, -15.0)
+LAW_LEVELS_DBM = (-35.0, -30.0, -25.0, -20.0, -15.0)
 FLATNESS_HZ = (1.6e9, 2.44e9, 3.4e9)
 FLATNESS_DBM = -25.0
 CENTRE_HZ = 2.44e9
@@ -80,6 +80,12 @@ class Transfers:
         self.law_in = DetectorLaw.fit(np.sqrt(self.points["in"][0]), self.points["in"][1])
 
     @property
+    def flatness_db(self):
+        """Largest departure of the output detector's reading per squared amplitude over the
+        sweep from its value at 2.44 GHz, in dB."""
+        return float(np.max(np.abs(10 * np.log10(self.flatness["out"][1]))))
+
+    @property
     def law_error_db(self):
         """Worst error of the fitted law at its own points, in dB of the squared amplitude."""
         worst = 0.0
@@ -113,7 +119,7 @@ class Transfers:
 
 def detector_transfers(corner):
     """Law and flatness of both detectors from short runs at the corner's process and passives,
-    at 27 C and 1.2 V: a zero, four levels at 2.44 GHz and three tones at one level, each port."""
+    at 27 C and 1.2 V: a zero, five levels at 2.44 GHz and three tones at one level, each port."""
     _, *zero = detector_run(corner, "rfin", None, CENTRE_HZ, "pdet_zero")
     points, flatness = {}, {}
     for port, which, column in (("rfout", "out", 1), ("rfin", "in", 2)):

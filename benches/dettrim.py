@@ -150,6 +150,7 @@ def main():
     corner = Corner.from_environment()
     transfers = detector_transfers(corner)
     figure("law_error_db", transfers.law_error_db)
+    figure("flatness_db", transfers.flatness_db)
 
     deck = filter_deck(corner.header, corner.netlist, ROOT)
     with NgspiceSession(deck, corner.workdir, corner.workdir / "dettrim.log") as session:
@@ -169,27 +170,41 @@ def main():
         figure("trim_ok", int(result.ok))
         figure("readings", tester.readings)
         figure("zero_readings", tester.zero_readings)
+
+        # the loss reading at the held codes against the filter's own |S21| in trim mode
+        tester.set_codes(result.fc_code, result.bc_code)
+        read_db = tester.measure_s21_db([CENTRE_HZ])[0] - tester.guard_band_db
+        s21, _ = responses.at(result.fc_code, result.bc_code, den=1)
+        figure("loss_reading_error_db", abs(read_db - 20 * np.log10(abs(s21[tone_index(CENTRE_HZ)]))))
+
         if not result.ok:
             print(f"detector trim failed: {result.reason}", flush=True)
 
-        # the frequency pick against the |S21| trim's, with the detector's midpoint error
+        # the frequency pick against the |S21| trim's: the midpoint error of the detector sweep
+        # against |S21| in normal operation, split into the detectors' own part and den's loading
         detector_midpoints = {code: band.midpoint_hz / 1e6
                               for code, band in result.second_sweep.bands.items() if band.complete}
-        s21_midpoints = midpoints_mhz(responses, result.bc_code, den=0)
-        common = detector_midpoints.keys() & s21_midpoints.keys()
-        if not common:
-            raise BenchError("no frequency code has a midpoint in both sweeps")
-        error = max(abs(detector_midpoints[code] - s21_midpoints[code]) for code in common)
+        operating = midpoints_mhz(responses, result.bc_code, den=0)
+        trim_mode = midpoints_mhz(responses, result.bc_code, den=1)
+        compared = {result.fc_code, reference.fc_code}
+        if not compared <= detector_midpoints.keys() & operating.keys() & trim_mode.keys():
+            raise BenchError(f"codes {sorted(compared)} lack a midpoint in one of the sweeps")
+        error = max(abs(detector_midpoints[code] - operating[code]) for code in compared)
         figure("midpoint_error_mhz", error)
+        figure("midpoint_detector_mhz", max(abs(detector_midpoints[code] - trim_mode[code])
+                                           for code in compared))
+        figure("midpoint_den_mhz", max(abs(trim_mode[code] - operating[code]) for code in compared))
         reference_midpoints = {code: band.midpoint_hz / 1e6
                                for code, band in reference.second_sweep.bands.items() if band.complete}
         figure("fc_code_ok", int(frequency_code_ok(result.fc_code, reference.fc_code,
                                                    reference_midpoints, error)))
 
-        # the bias code against an |S21| search at the detector trim's own frequency code
-        searched = s21_bias_search(responses, result.fc_code)
+        # the bias code against an |S21| search at the frequency code of its own bias steps
+        searched_at = result.first_sweep.pick
+        searched = s21_bias_search(responses, searched_at)
         if searched is None:
-            raise BenchError(f"no bias code reaches {TARGET_LOSS_DB} dB at fc {result.fc_code}")
+            raise BenchError(f"no bias code reaches {TARGET_LOSS_DB} dB at fc {searched_at}")
+        figure("bias_search_fc_code", searched_at)
         codes = guard_band_codes()
         figure("reference_bc_code", searched)
         figure("guard_band_db", GUARD_BAND_DB)

@@ -32,52 +32,71 @@ def incident_amplitude(power_dbm=TONE_DBM, source_ohm=SOURCE_OHM):
 
 @dataclass(frozen=True)
 class DetectorLaw:
-    """A detector's reading above its zero against the squared peak voltage x at its port:
-    reading = slope x + curvature x^2, fitted to calibration runs."""
+    """A detector's reading above its zero against the squared peak voltage x at its port, a
+    polynomial through the origin (c1 x + c2 x^2 + c3 x^3) fitted to calibration runs."""
 
-    slope: float
-    curvature: float = 0.0
+    coefficients: tuple
     full_scale: float = math.inf
 
     def __post_init__(self):
-        if not (math.isfinite(self.slope) and self.slope != 0 and math.isfinite(self.curvature)):
-            raise MeasurementError(f"detector law {self.slope!r}, {self.curvature!r} is not usable")
+        values = tuple(float(value) for value in self.coefficients)
+        if not values or not all(math.isfinite(value) for value in values) or values[0] == 0:
+            raise MeasurementError(f"detector law {self.coefficients!r} is not usable")
+        object.__setattr__(self, "coefficients", values)
+
+    @property
+    def slope(self):
+        return self.coefficients[0]
 
     @classmethod
-    def fit(cls, amplitudes_v, readings_v):
-        """Least squares through the origin on calibration tones of known port amplitude."""
+    def fit(cls, amplitudes_v, readings_v, terms=3):
+        """Least squares in relative error on calibration tones of known port amplitude, so that
+        the small readings of a sweep's skirts count as much as the large ones."""
         amplitudes = np.asarray(amplitudes_v, dtype=float)
         readings = np.asarray(readings_v, dtype=float)
-        if amplitudes.ndim != 1 or amplitudes.shape != readings.shape or amplitudes.size < 2:
-            raise MeasurementError("a detector law needs at least two calibration points")
+        if amplitudes.ndim != 1 or amplitudes.shape != readings.shape or amplitudes.size < terms:
+            raise MeasurementError(f"a detector law of {terms} terms needs at least {terms} "
+                                   "calibration points")
         if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(readings))):
             raise MeasurementError("non-finite calibration point")
-        if np.any(amplitudes <= 0):
-            raise MeasurementError("calibration amplitudes must be positive")
+        if np.any(amplitudes <= 0) or np.any(readings == 0):
+            raise MeasurementError("calibration amplitudes and readings must not be zero")
         x = amplitudes ** 2
-        (slope, curvature), *_ = np.linalg.lstsq(np.column_stack([x, x ** 2]), readings, rcond=None)
-        return cls(float(slope), float(curvature), float(x.max()))
+        basis = np.column_stack([x ** (k + 1) for k in range(terms)]) / readings[:, None]
+        coefficients, *_ = np.linalg.lstsq(basis, np.ones_like(x), rcond=None)
+        return cls(tuple(coefficients), float(x.max()))
 
     def reading(self, amplitude_squared):
         x = np.asarray(amplitude_squared, dtype=float)
-        return self.slope * x + self.curvature * x ** 2
+        return sum(c * x ** (k + 1) for k, c in enumerate(self.coefficients))
 
     def amplitude_squared(self, reading):
-        """x for a reading above the zero. A reading of the wrong sign, or beyond the turn of the
-        quadratic, has no x and fails."""
+        """x for a reading above the zero, by bisection up to twice the calibrated full scale,
+        where the law must rise. A reading of the wrong sign or past that range fails."""
         reading = float(reading)
         if not math.isfinite(reading):
             raise MeasurementError(f"reading {reading!r} is not a number")
         if reading / self.slope < 0:
             raise MeasurementError(f"reading {reading:.4g} V has the wrong sign for a slope of "
                                    f"{self.slope:.4g} V/V^2")
-        if self.curvature == 0:
+        if len(self.coefficients) == 1:
             return reading / self.slope
-        discriminant = self.slope ** 2 + 4 * self.curvature * reading
-        if discriminant < 0:
+        target = reading / self.slope
+        high = 2 * self.full_scale if math.isfinite(self.full_scale) else 4 * abs(target) + 1.0
+        grid = np.linspace(0, high, 201)
+        relative = self.reading(grid) / self.slope
+        if np.any(np.diff(relative) <= 0):
+            raise MeasurementError("the detector law does not rise over its calibrated range")
+        if target > relative[-1]:
             raise MeasurementError(f"reading {reading:.4g} V lies beyond the detector law")
-        # the root that tends to reading / slope as the curvature vanishes
-        return 2 * reading / (self.slope + math.copysign(math.sqrt(discriminant), self.slope))
+        low, high = 0.0, high
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if float(self.reading(middle)) / self.slope < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
 
 class DetectorInstrument(ABC):

@@ -20,8 +20,8 @@ class FakeInstrument(DetectorInstrument):
     def __init__(self, filter_, s11=0.0, law_out=None, law_in=None):
         self.filter = filter_
         self.s11_value = complex(s11)
-        self.law_out = law_out or DetectorLaw(SLOPE)
-        self.law_in = law_in or DetectorLaw(SLOPE)
+        self.law_out = law_out or DetectorLaw((SLOPE,))
+        self.law_in = law_in or DetectorLaw((SLOPE,))
         self.tone = None
         self.den = None
 
@@ -52,7 +52,7 @@ def known_filter():
 
 
 def detector_tester(instrument, guard_band_db=0.0):
-    return DetectorTester(instrument, DetectorLaw(SLOPE), DetectorLaw(SLOPE),
+    return DetectorTester(instrument, DetectorLaw((SLOPE,)), DetectorLaw((SLOPE,)),
                           guard_band_db=guard_band_db)
 
 
@@ -71,26 +71,32 @@ def test_guard_band_in_codes():
 
 
 def test_law_inverts_its_own_readings():
-    law = DetectorLaw(0.3, -0.4)
-    for x in (1e-6, 1e-4, 1e-3):
+    law = DetectorLaw((0.3, -0.4, 20.0), full_scale=1e-2)
+    for x in (1e-6, 1e-4, 1e-3, 1e-2):
         assert law.amplitude_squared(float(law.reading(x))) == pytest.approx(x, rel=1e-9)
-    falling = DetectorLaw(-0.3, 0.4)
+    falling = DetectorLaw((-0.3, 0.4), full_scale=1e-2)
     assert falling.amplitude_squared(float(falling.reading(1e-3))) == pytest.approx(1e-3, rel=1e-9)
 
 
-def test_law_fit_recovers_slope_and_curvature():
-    amplitudes = np.array([5e-3, 1e-2, 2e-2, 4e-2])
-    readings = 0.3 * amplitudes ** 2 - 20 * amplitudes ** 4
+def test_reading_past_the_calibrated_range_fails():
+    law = DetectorLaw((0.3, -0.4), full_scale=1e-2)
+    with pytest.raises(MeasurementError, match="beyond"):
+        law.amplitude_squared(float(law.reading(0.05)))
+
+
+def test_law_fit_recovers_its_coefficients():
+    amplitudes = np.array([5e-3, 1e-2, 2e-2, 4e-2, 8e-2])
+    readings = 0.3 * amplitudes ** 2 - 20 * amplitudes ** 4 + 900 * amplitudes ** 6
     law = DetectorLaw.fit(amplitudes, readings)
-    assert law.slope == pytest.approx(0.3, rel=1e-6)
-    assert law.curvature == pytest.approx(-20, rel=1e-6)
+    np.testing.assert_allclose(law.coefficients, (0.3, -20, 900), rtol=1e-6)
+    assert law.full_scale == pytest.approx(6.4e-3)
 
 
 @pytest.mark.parametrize("amplitudes, readings", [
-    ([1e-2], [3e-5]),
-    ([1e-2, 2e-2], [3e-5]),
+    ([1e-2, 2e-2], [3e-5, 1.2e-4]),
+    ([1e-2, 2e-2, 3e-2], [3e-5, 1.2e-4]),
     ([1e-2, float("nan")], [3e-5, 1.2e-4]),
-    ([0.0, 2e-2], [0.0, 1.2e-4]),
+    ([0.0, 2e-2, 3e-2], [0.0, 1.2e-4, 2.7e-4]),
 ])
 def test_law_fit_refuses_garbled_calibration(amplitudes, readings):
     with pytest.raises(MeasurementError):
@@ -99,7 +105,7 @@ def test_law_fit_refuses_garbled_calibration(amplitudes, readings):
 
 def test_sign_slip_in_a_reading_fails():
     with pytest.raises(MeasurementError, match="wrong sign"):
-        DetectorLaw(0.25).amplitude_squared(-1e-4)
+        DetectorLaw((0.25,)).amplitude_squared(-1e-4)
 
 
 # readings to |S21|
