@@ -7,7 +7,7 @@ XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists layout model test clean rolloff crossings zin-wide plots datasheet-plots model-map \
-    model-temperature touchstone compression fom FORCE
+    model-temperature touchstone compression fom stress-sweep FORCE
 
 all: netlists layout model
 
@@ -124,7 +124,8 @@ build/touchstone/antq_%.s2p: FORCE
 	  > build/touchstone/$*.txt 2>&1 || { cat build/touchstone/$*.txt; exit 1; }
 	cp build/touchstone/$*/spec/touchstone/$*/antq_$*.s2p $@
 
-compression: netlists layout
+# tones from -30 dBm up to the RF input rating, no further
+compression: netlists layout model
 	$(MAKE) -j2 $(COMPRESSION_SWEEPS)
 	@cat $(VIEW_CORNERS:%=build/compression/%.txt) | grep -v '^Not a sign-off'
 
@@ -135,11 +136,26 @@ build/compression/%.csv: FORCE
 	cp build/compression/$*/spec/compression/$*/command.log build/compression/$*.log
 	cp build/compression/$*/spec/compression/$*/compression.csv $@
 
-# from a sign-off run's values.csv and the compression sweeps, which must exist
+# from a sign-off run's values.csv (with its RF input ratings) and the compression sweeps, which
+# must exist
 FOM_VALUES ?= build/signoff/antq/spec/values.csv
 
 fom:
 	$(PYTHON) -m benches.fom --values $(FOM_VALUES)
+
+# Device stress at every level from -20 to +10 dBm at each tone and corner, once outside CI
+STRESS_SWEEPS := $(VIEW_CORNERS:%=build/stress_sweep/%.csv)
+
+stress-sweep: netlists layout model
+	$(MAKE) -j2 $(STRESS_SWEEPS)
+	@cat $(VIEW_CORNERS:%=build/stress_sweep/%.txt) | grep -v '^Not a sign-off'
+
+build/stress_sweep/%.csv: FORCE
+	@mkdir -p build/stress_sweep
+	signoff sim signoff/antq.toml stress_sweep --corner $* -j 1 --out build/stress_sweep/$* \
+	  > build/stress_sweep/$*.txt 2>&1 || { cat build/stress_sweep/$*.txt; exit 1; }
+	cp build/stress_sweep/$*/spec/stress_sweep/$*/command.log build/stress_sweep/$*.log
+	cp build/stress_sweep/$*/spec/stress_sweep/$*/stress_sweep.csv $@
 
 # the layout plot in doc/img, committed with this generator
 plots: layout
