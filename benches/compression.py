@@ -1,5 +1,5 @@
-"""Compression bench: trim, then a 2.44 GHz tone in transient from -30 dBm up, one fresh session
-per level, and the input 1-dB compression point."""
+"""Compression bench: trim, then a 2.44 GHz tone in transient from -30 dBm up to the RF input
+rating, one fresh session per level, and the input 1-dB point."""
 
 import csv
 import sys
@@ -10,11 +10,12 @@ import numpy as np
 
 from benches.common import Corner, figure, run, trimmed_session
 from benches.measure import MeasureError
+from benches.stress import RATED_INPUT_DBM
 from benches.tone import run_tone, tone_deck
 
-SWEEP_DBM = tuple(range(-30, 1, 2))
-EXTENSION_DBM = tuple(range(2, 11, 2))
-DROP_DB = 1.0
+# no level above the rating, where a device would see more than its rated voltage
+SWEEP_DBM = tuple(level for level in range(-30, 31, 2) if level <= RATED_INPUT_DBM)
+CHANGE_DB = 1.0
 CSV_HEADER = ["pin_dbm", "pout_dbm", "gain_db"]
 
 
@@ -23,35 +24,39 @@ class Compression:
     small_signal_db: float
     point_dbm: float | None
     last_dbm: float
-    last_drop_db: float
+    last_change_db: float
 
 
-def input_compression_point(pin_dbm, gain_db, drop_db=DROP_DB):
-    """Input level at which the gain has fallen `drop_db` below its value at the lowest level,
-    interpolated linearly between the levels either side of the first crossing. The point is
-    None when no level reaches the drop."""
+def input_compression_point(pin_dbm, gain_db, change_db=CHANGE_DB):
+    """Input level at which the gain has moved `change_db` from its value at the lowest level,
+    down or up, since an expanding gain distorts as much as a falling one. The level is
+    interpolated linearly between the levels either side of the first crossing, and is None
+    when no level gets there. last_change_db is signed, negative for a drop."""
     pin = np.asarray(pin_dbm, dtype=float)
     gain = np.asarray(gain_db, dtype=float)
     if pin.ndim != 1 or gain.shape != pin.shape or len(pin) < 2:
         raise MeasureError(f"compression: {pin.shape} levels against {gain.shape} gains")
     if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(gain))):
         raise MeasureError("compression: non-finite input")
-    if not np.isfinite(drop_db) or drop_db <= 0:
-        raise MeasureError(f"compression: drop of {drop_db!r} dB")
+    if not np.isfinite(change_db) or change_db <= 0:
+        raise MeasureError(f"compression: change of {change_db!r} dB")
     order = np.argsort(pin)
     pin, gain = pin[order], gain[order]
     if np.any(np.diff(pin) <= 0):
         raise MeasureError("compression: a level appears twice")
 
-    drop = gain[0] - gain
-    reached = np.nonzero(drop[1:] >= drop_db)[0]
+    change = gain - gain[0]
+    reached = np.nonzero(np.abs(change[1:]) >= change_db)[0]
     if not len(reached):
-        return Compression(float(gain[0]), None, float(pin[-1]), float(drop[-1]))
+        return Compression(float(gain[0]), None, float(pin[-1]), float(change[-1]))
     upper = reached[0] + 1
     lower = upper - 1
-    fraction = (drop_db - drop[lower]) / (drop[upper] - drop[lower])
+
+    # the signed change runs from inside the band at lower to its edge at upper
+    sign = np.sign(change[upper])
+    fraction = (change_db - sign * change[lower]) / (sign * change[upper] - sign * change[lower])
     point = pin[lower] + fraction * (pin[upper] - pin[lower])
-    return Compression(float(gain[0]), float(point), float(pin[-1]), float(drop[-1]))
+    return Compression(float(gain[0]), float(point), float(pin[-1]), float(change[-1]))
 
 
 def write_sweep(path, pin_dbm, gain_db):
@@ -98,41 +103,24 @@ def main():
 
     levels, gains = [], []
     supply_w = None
-
-    def tone(dbm):
-        nonlocal supply_w
+    for dbm in SWEEP_DBM:
         gain, power = run_tone(corner, codes, dbm, f"tone_{dbm:+d}dbm")
         levels.append(dbm)
         gains.append(gain)
         if supply_w is None:
             supply_w = power
-
-    for dbm in SWEEP_DBM:
-        tone(dbm)
     compression = input_compression_point(levels, gains)
-
-    # not compressed by 0 dBm: further levels, at most up to +10 dBm
-    extended = compression.point_dbm is None
-    if extended:
-        print(f"gain changed by {-compression.last_drop_db:+.3f} dB by 0 dBm, so the sweep goes on "
-              f"to at most {EXTENSION_DBM[-1]:+d} dBm", flush=True)
-        for dbm in EXTENSION_DBM:
-            tone(dbm)
-            compression = input_compression_point(levels, gains)
-            if compression.point_dbm is not None:
-                break
 
     write_sweep(corner.workdir / "compression.csv", levels, gains)
     figure("levels", len(levels))
-    figure("extended", int(extended))
     figure("small_signal_gain_db", compression.small_signal_db)
     figure("power_mw", supply_w * 1e3)
+    figure("last_change_db", compression.last_change_db)
     if compression.point_dbm is None:
-        print(f"p1db_in_dbm not reached: gain changed by {-compression.last_drop_db:+.3f} dB at "
-              f"{compression.last_dbm:+g} dBm, so the point lies beyond {compression.last_dbm:+g} dBm",
+        print(f"p1db_in_dbm not reached: the gain moved {compression.last_change_db:+.3f} dB by "
+              f"{compression.last_dbm:+g} dBm, the RF input rating, where the sweep stops",
               flush=True)
         figure("p1db_beyond_dbm", compression.last_dbm)
-        figure("last_drop_db", compression.last_drop_db)
     else:
         figure("p1db_in_dbm", compression.point_dbm)
     return 0

@@ -13,12 +13,14 @@ import numpy as np
 from benches.common import ROOT
 from benches.compression import input_compression_point, read_sweep
 from benches.measure import MeasureError
+from benches.stress import RATED_INPUT_DBM
 
 ORDER = 2
 LIMITS = ROOT / "signoff/antq.limits.toml"
 VALUES = ROOT / "build/signoff/antq/spec/values.csv"
 COMPRESSION = ROOT / "build/compression"
 REPORT = ROOT / "build/fom.md"
+RATING_ROW = {"stress.rating_dbm": "rf_input_rating"}
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -111,37 +113,50 @@ def corner_row(corner, values_path=VALUES, limits_path=LIMITS, compression=COMPR
     printed = printed_figures(Path(compression) / f"{corner}.log", ["trim_ok", "power_mw"])
     if printed["trim_ok"] != 1:
         raise MeasureError(f"the compression run at {corner} did not trim")
-    sweep = input_compression_point(*read_sweep(Path(compression) / f"{corner}.csv"))
 
-    # beyond the sweep, the last level stands in for P1dB and the figure is a lower bound
+    # no level above the RF input rating counts, the datasheet's or the corner's own if lower
+    rating = min(RATED_INPUT_DBM, signoff_values(values_path, RATING_ROW, corner)["stress.rating_dbm"])
+    levels, gains = read_sweep(Path(compression) / f"{corner}.csv")
+    kept = levels <= rating
+    if np.count_nonzero(kept) < 2:
+        raise MeasureError(f"the compression sweep at {corner} has fewer than two levels up to "
+                           f"the rating, {rating:+g} dBm")
+    sweep = input_compression_point(levels[kept], gains[kept])
+
+    # beyond the rating, the last level stands in for P1dB and the figure is a lower bound
     p1db = sweep.point_dbm if sweep.point_dbm is not None else sweep.last_dbm
     fom = figure_of_merit_db(ORDER, p1db, values["filter.fc_mhz"] * 1e6,
                              values["filter.bw3db_mhz"] * 1e6, printed["power_mw"] * 1e-3,
                              values["filter.nf_db"])
     return {"corner": corner, "fc_mhz": values["filter.fc_mhz"], "bw_mhz": values["filter.bw3db_mhz"],
-            "pdc_mw": printed["power_mw"], "nf_db": values["filter.nf_db"], "p1db_dbm": p1db,
-            "beyond": sweep.point_dbm is None, "last_drop_db": sweep.last_drop_db, "fom_db": fom}
+            "pdc_mw": printed["power_mw"], "nf_db": values["filter.nf_db"], "rating_dbm": rating,
+            "p1db_dbm": p1db, "beyond": sweep.point_dbm is None,
+            "last_change_db": sweep.last_change_db, "fom_db": fom}
 
 
 def report(rows):
     lines = ["# Figure of merit",
              "",
              f"FOM = 10 log10(N P1dB f0 / (BW Pdc F)) with N = {ORDER}, after Wang and Wang, Section 4, "
-             "eq. 18. The centre f0, the 3-dB bandwidth and the noise figure are the sign-off values "
-             "(filter bench), and the input P1dB and the supply power at -30 dBm come from the "
-             "compression sweep, all on the extracted core at the trimmed codes.",
+             "eq. 18. The centre f0, the 3-dB bandwidth, the noise figure and the RF input rating are "
+             "the sign-off values (filter and stress benches), and the supply power at -30 dBm comes "
+             "from the compression sweep, all on the extracted core at the trimmed codes. P1dB is the "
+             "input level at which the gain has moved 1 dB from small signal, up or down, read from "
+             "the compression sweep no further than the RF input rating.",
              "",
-             "| corner | f0 (MHz) | BW 3 dB (MHz) | BW / f0 | Pdc (mW) | NF (dB) | input P1dB (dBm) | FOM (dB) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| corner | f0 (MHz) | BW 3 dB (MHz) | BW / f0 | Pdc (mW) | NF (dB) | RF input rating (dBm) "
+             "| input P1dB (dBm) | FOM (dB) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         p1db = f"{row['p1db_dbm']:+.1f}"
         fom = f"{row['fom_db']:.1f}"
         if row["beyond"]:
-            p1db = f"beyond {p1db} (gain {-row['last_drop_db']:+.2f} dB from small signal there)"
+            p1db = (f"beyond the rating, taken as {p1db} (gain {row['last_change_db']:+.2f} dB "
+                    "from small signal there)")
             fom = f"at least {fom}"
         lines.append(f"| {row['corner']} | {row['fc_mhz']:.1f} | {row['bw_mhz']:.1f} | "
                      f"{row['bw_mhz'] / row['fc_mhz']:.3f} | {row['pdc_mw']:.3f} | {row['nf_db']:.2f} | "
-                     f"{p1db} | {fom} |")
+                     f"{row['rating_dbm']:+.2f} | {p1db} | {fom} |")
     return "\n".join(lines) + "\n"
 
 

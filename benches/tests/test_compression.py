@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.compression import input_compression_point, read_sweep, write_sweep
+from benches.compression import SWEEP_DBM, input_compression_point, read_sweep, write_sweep
+from benches.stress import RATED_INPUT_DBM
 from benches.measure import MeasureError
 
 LEVELS = np.arange(-30, 1, 2.0)
@@ -16,7 +17,7 @@ def test_known_crossing_is_interpolated():
     assert result.point_dbm == pytest.approx(-5.0)
     assert result.small_signal_db == pytest.approx(-2.0)
     assert result.last_dbm == 0
-    assert result.last_drop_db == pytest.approx(1.5)
+    assert result.last_change_db == pytest.approx(-1.5)
 
 
 def test_uneven_crossing_catches_a_swapped_edge():
@@ -55,7 +56,44 @@ def test_no_crossing_gives_no_point_and_the_last_drop():
     result = input_compression_point(LEVELS, gain)
     assert result.point_dbm is None
     assert result.last_dbm == 0
-    assert result.last_drop_db == pytest.approx(0.6)
+    assert result.last_change_db == pytest.approx(-0.6)
+
+
+def test_a_rise_of_1_db_counts_like_a_drop():
+    # +0.5 dB at -6 dBm and +1.5 dB at -4 dBm: 1 dB up halfway, at -5 dBm
+    gain = np.full_like(LEVELS, -2.0)
+    gain[LEVELS == -6] = -1.5
+    gain[LEVELS >= -4] = -0.5
+    result = input_compression_point(LEVELS, gain)
+    assert result.point_dbm == pytest.approx(-5.0)
+    assert result.last_change_db == pytest.approx(1.5)
+    # the same rise, uneven: +0.2 then +2.2, so 0.4 of the step above -10
+    gain = np.full_like(LEVELS, -2.0)
+    gain[LEVELS == -10] = -1.8
+    gain[LEVELS >= -8] = 0.2
+    assert input_compression_point(LEVELS, gain).point_dbm == pytest.approx(-9.2)
+    assert input_compression_point(LEVELS[::-1], gain[::-1]).point_dbm == pytest.approx(-9.2)
+
+
+def test_a_rise_then_a_fall_crosses_on_the_fall():
+    # +0.5 dB at -10 dBm, then -1.5 dB at -8 dBm: the signed change crosses -1 at 0.75 of the step
+    gain = np.full_like(LEVELS, -2.0)
+    gain[LEVELS == -10] = -1.5
+    gain[LEVELS >= -8] = -3.5
+    assert input_compression_point(LEVELS, gain).point_dbm == pytest.approx(-8.5)
+
+
+def test_a_fall_then_a_rise_crosses_on_the_rise():
+    # -0.5 dB at -10 dBm, then +1.5 dB at -8 dBm: crosses +1 at 0.75 of the step
+    gain = np.full_like(LEVELS, -2.0)
+    gain[LEVELS == -10] = -2.5
+    gain[LEVELS >= -8] = -0.5
+    assert input_compression_point(LEVELS, gain).point_dbm == pytest.approx(-8.5)
+
+
+def test_the_sweep_stops_at_the_rating():
+    assert SWEEP_DBM[0] == -30 and max(SWEEP_DBM) <= RATED_INPUT_DBM
+    assert max(SWEEP_DBM) > RATED_INPUT_DBM - 2
 
 
 @pytest.mark.parametrize("pin, gain", [

@@ -28,6 +28,8 @@ bandwidth,ss_hot,900,MHz,configured
 noise_figure,tt sample 1,9,dB,configured
 noise_figure,tt,4,dB,configured
 noise_figure,ss_hot,5,dB,configured
+rf_input_rating,tt,2.5,dBm,configured
+rf_input_rating,ss_hot,-3.75,dBm,configured
 """
 
 
@@ -87,15 +89,42 @@ def test_corner_row_known_answer(tmp_path):
     assert row["p1db_dbm"] == pytest.approx(-7.0)
     assert not row["beyond"]
     assert row["fom_db"] == pytest.approx(figure_of_merit_db(2, -7, 2440e6, 800e6, 0.5e-3, 4), abs=1e-9)
-    assert "| tt | 2440.0 | 800.0 | 0.328 | 0.500 | 4.00 | -7.0 |" in report([row])
+    assert row["rating_dbm"] == 0
+    assert "| tt | 2440.0 | 800.0 | 0.328 | 0.500 | 4.00 | +0.00 | -7.0 |" in report([row])
 
 
-def test_a_point_beyond_the_sweep_gives_a_lower_bound(tmp_path):
-    sweep = "pin_dbm,pout_dbm,gain_db\n-30,-32,-2\n0,-2.5,-2.5\n10,7.4,-2.6\n"
+def test_a_point_beyond_the_rating_gives_a_lower_bound(tmp_path):
+    # the gain moves 1.1 dB only at +10 dBm, above the 0 dBm rating, which stands in for P1dB
+    sweep = "pin_dbm,pout_dbm,gain_db\n-30,-32,-2\n0,-2.5,-2.5\n10,8.9,-1.1\n"
     row = corner_row("tt", **fixture(tmp_path, sweep=sweep))
-    assert row["beyond"] and row["p1db_dbm"] == 10
-    assert row["fom_db"] == pytest.approx(figure_of_merit_db(2, 10, 2440e6, 800e6, 0.5e-3, 4), abs=1e-9)
-    assert "beyond +10.0" in report([row]) and "at least" in report([row])
+    assert row["beyond"] and row["p1db_dbm"] == 0
+    assert row["rating_dbm"] == 0
+    assert row["last_change_db"] == pytest.approx(-0.5)
+    assert row["fom_db"] == pytest.approx(figure_of_merit_db(2, 0, 2440e6, 800e6, 0.5e-3, 4), abs=1e-9)
+    assert "beyond the rating, taken as +0.0" in report([row]) and "at least" in report([row])
+
+
+def test_a_rise_of_1_db_counts(tmp_path):
+    # +0.5 dB at -10 dBm and +1.5 dB at -8 dBm: 1 dB up at -9 dBm
+    sweep = "pin_dbm,pout_dbm,gain_db\n-30,-32,-2\n-10,-11.5,-1.5\n-8,-8.5,-0.5\n"
+    row = corner_row("tt", **fixture(tmp_path, sweep=sweep))
+    assert row["p1db_dbm"] == pytest.approx(-9.0) and not row["beyond"]
+
+
+def test_a_corner_rated_below_0_dbm_stops_at_its_own_rating(tmp_path):
+    # ss_hot is rated at -3.75 dBm: the 1 dB drop, 0.6 of the way from -4 to -2 dBm, lies above it
+    # and counts only at tt, rated at 0 dBm
+    levels = [-30, -6, -4, -2, 0]
+    gains = [-2.0, -2.2, -2.4, -3.4, -4.0]
+    sweep = "pin_dbm,pout_dbm,gain_db\n" + "".join(
+        f"{level},{level + gain:.6f},{gain:.6f}\n" for level, gain in zip(levels, gains))
+    paths = fixture(tmp_path, sweep=sweep)
+    (paths["compression"] / "ss_hot.csv").write_text(sweep)
+    (paths["compression"] / "ss_hot.log").write_text("trim_ok = 1\npower_mw = 0.4\n")
+    row = corner_row("ss_hot", **paths)
+    assert row["rating_dbm"] == -3.75
+    assert row["beyond"] and row["p1db_dbm"] == -4
+    assert corner_row("tt", **paths)["p1db_dbm"] == pytest.approx(-2.8)
 
 
 @pytest.mark.parametrize("values", [
@@ -104,6 +133,8 @@ def test_a_point_beyond_the_sweep_gives_a_lower_bound(tmp_path):
     VALUES + "bandwidth,tt,810,MHz,configured\n",
     VALUES.replace("noise_figure,tt,4,dB,configured", "noise_figure,tt,4,dB,schematic"),
     VALUES.replace("row,where,value,unit,netlist", "row,corner,value"),
+    VALUES.replace("rf_input_rating,tt,2.5,dBm,configured\n", ""),
+    VALUES.replace("rf_input_rating,tt,2.5", "rf_input_rating,tt,high"),
     "",
 ])
 def test_garbled_values_fail(tmp_path, values):
@@ -120,6 +151,12 @@ def test_garbled_values_fail(tmp_path, values):
 def test_garbled_compression_log_fails(tmp_path, log):
     with pytest.raises(MeasureError):
         corner_row("tt", **fixture(tmp_path, log=log))
+
+
+def test_a_sweep_with_one_level_under_the_rating_fails(tmp_path):
+    sweep = "pin_dbm,pout_dbm,gain_db\n-30,-32,-2\n2,-0.5,-2.5\n4,1.4,-2.6\n"
+    with pytest.raises(MeasureError):
+        corner_row("tt", **fixture(tmp_path, sweep=sweep))
 
 
 def test_missing_inputs_fail(tmp_path):
