@@ -107,7 +107,8 @@ def printed_figures(path, names):
     return found
 
 
-def corner_row(corner, values_path=VALUES, limits_path=LIMITS, compression=COMPRESSION):
+def corner_row(corner, values_path=VALUES, limits_path=LIMITS, compression=COMPRESSION,
+               rated_dbm=RATED_INPUT_DBM):
     rows = row_names(limits_path, ["filter.fc_mhz", "filter.bw3db_mhz", "filter.nf_db"])
     values = signoff_values(values_path, rows, corner)
     printed = printed_figures(Path(compression) / f"{corner}.log", ["trim_ok", "power_mw"])
@@ -115,7 +116,7 @@ def corner_row(corner, values_path=VALUES, limits_path=LIMITS, compression=COMPR
         raise MeasureError(f"the compression run at {corner} did not trim")
 
     # no level above the RF input rating counts, the datasheet's or the corner's own if lower
-    rating = min(RATED_INPUT_DBM, signoff_values(values_path, RATING_ROW, corner)["stress.rating_dbm"])
+    rating = min(rated_dbm, signoff_values(values_path, RATING_ROW, corner)["stress.rating_dbm"])
     levels, gains = read_sweep(Path(compression) / f"{corner}.csv")
     kept = levels <= rating
     if np.count_nonzero(kept) < 2:

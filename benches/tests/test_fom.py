@@ -70,7 +70,7 @@ def fixture(tmp_path, values=VALUES, sweep=None, log=None):
     (folder / "tt.csv").write_text(sweep or "pin_dbm,pout_dbm,gain_db\n" + "\n".join(rows) + "\n")
     (folder / "tt.log").write_text(log or "trim_fc_code = 7\ntrim_ok = 1\npower_mw = 0.5\n")
     return dict(values_path=tmp_path / "values.csv", limits_path=tmp_path / "limits.toml",
-                compression=folder)
+                compression=folder, rated_dbm=0.0)
 
 
 def test_rows_are_found_by_figure_and_corner(tmp_path):
@@ -170,3 +170,11 @@ def test_missing_inputs_fail(tmp_path):
         printed_figures(tmp_path / "absent.log", ["power_mw"])
     with pytest.raises(MeasureError):
         signoff_values(tmp_path / "absent.csv", {"filter.fc_mhz": "centre_frequency"}, "tt")
+
+
+def test_the_lower_of_the_datasheet_and_corner_ratings_counts(tmp_path):
+    paths = fixture(tmp_path)
+    # gain falls 2 dB between -8 and -6 dBm; a rating of -7.5 dBm stops the sweep before it
+    assert corner_row("tt", **{**paths, "rated_dbm": -7.5})["p1db_dbm"] == -8
+    assert corner_row("tt", **{**paths, "rated_dbm": -7.5})["beyond"]
+    assert corner_row("tt", **{**paths, "rated_dbm": 5.0})["rating_dbm"] == 2.5
