@@ -29,8 +29,8 @@ SESSIONS = 4
 SWEEP_DBM = tuple(range(-20, 11, 2))
 
 RAMP = 2e-9
-# The envelope settles within 4 ns (40 ns runs at ff_cold found the same peaks at each tone), and 5 ps
-# keeps 36 points a period at 5.5 GHz, where a sampled peak reads at most 0.4 % low.
+# The envelope settles within 4 ns (40 ns runs at ff_cold found the same peaks at each tone),
+# and 5 ps keeps 36 points a period at 5.5 GHz, where a sampled peak reads at most 0.4 % low.
 STOP = 10e-9
 STEP = 5e-12
 GAIN_PERIODS = 10

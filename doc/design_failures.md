@@ -114,3 +114,21 @@ at code 0 and 1.94 dB at code 31 in a fresh deck. ngspice's `altermod` took only
 on each line (l_eq of a resonator, c_bank of a bank) and dropped the rest without a message. The
 code map now alters one parameter a line, and it runs the held pair once more in a fresh deck and
 fails when the two differ.
+
+## Bank switches over their rating under a 0 dBm tone
+
+The stress bench found the off switches of the banks at 1.719 V drain to source with a 0 dBm tone
+at 2.44 GHz at ff_cold, against their 1.6 V rating, so the RF input rating there is -3.75 dBm and
+the row's 0 dBm is missed (`signoff sim signoff/antq.toml stress --corner ff_cold`, extracted). An
+off drain is held at vdd through RP for a low junction capacitance, and the RF on res adds about
+0.68 of its swing on top. M1 comes next, at 1.626 V drain to source at 0 dBm. Three attempts were
+run on a copy of the extracted ff_cold netlist, none of them drawn or committed:
+
+- RP of each bit fed from a divider at 0.6 of off<b> (two rhigh a bit and bank): the rating rises
+  to -1.25 dBm, limited by M1, for 3 MHz of span and no trim code.
+- The divider and 300 ohm between vdd and M1's drain, with the cell's decoupling MIM on the drain:
+  +5 dBm at 2.44 GHz, but the trim needs bias code 26 instead of 22.
+- The divider and 1 kohm there: the trim fails, 2.52 dB at code 31.
+
+The RF input rating design note has the figures and the mends we propose. The row stays missed at
+ff_cold.
