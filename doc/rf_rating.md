@@ -144,7 +144,30 @@ each level in a fresh session. It writes build/stress_sweep/CORNER.csv with the 
 kind of device (model and size) at each level, and prints the highest level of each tone up to
 which every level stayed within every rating.
 
-SWEEP_RESULTS
+Run: `make stress-sweep` on 2026-12-23, extracted, 1233 s for the four corners two at a time. The
+highest level of each tone below the first that failed, on the sweep's 2 dB grid, agrees with the
+bisection above:
+
+| corner | 2.44 GHz | 1.9 GHz | 5.5 GHz |
+|---|---|---|---|
+| tt | 0 | 0 | +8 |
+| ss_hot | +2 | +2 | +10 (the top of the sweep) |
+| ss_cold | +2 | +2 | +10 (the top of the sweep) |
+| ff_cold | -4 | -2 | +4 |
+
+At 2.44 GHz the peaks of the two devices that limit grow as follows (bank switch drain to source,
+M1 drain to source, and at +10 dBm M1 gate to source, which overtakes its drain there):
+
+| corner | -20 dBm, switch / M1 | 0 dBm, switch / M1 | +10 dBm, switch / M1 gate | gain at -20, 0 and +10 dBm (dB) |
+|---|---|---|---|---|
+| tt | 1.239 / 1.228 V | 1.592 / 1.491 V | 2.317 / 2.560 V | -2.31, -2.13, -1.61 |
+| ss_hot | 1.119 / 1.108 V | 1.472 / 1.363 V | 2.201 / 2.309 V | -2.44, -2.32, -2.21 |
+| ss_cold | 1.119 / 1.108 V | 1.475 / 1.364 V | 2.318 / 2.336 V | -2.47, -2.28, -1.74 |
+| ff_cold | 1.359 / 1.350 V | 1.719 / 1.625 V | 2.427 / 2.830 V | -2.20, -1.91, -1.14 |
+
+At -20 dBm, the level of the trim mode's tester tone, every device keeps at least 0.24 V under its
+rating at every corner. At +10 dBm, where the datasheet's compression sweep and the figure of merit
+used to go, M1's gate sees up to 2.83 V against its source.
 
 ## Compression and the figure of merit
 
