@@ -24,7 +24,7 @@ specification gives a breakdown BVMIM of at least 15 V and no other limit.
 | sg13_lv_nmos, sg13_lv_pmos | gate to source, drain and bulk | 1.6 V | the gate oxide: the process specification's 1.65 V condition, and the model cards' 1.6 V, which is lower |
 | sg13_lv_nmos, sg13_lv_pmos | drain to source | 1.6 V | BVDSS is where the drain starts to break down, not a working voltage, so a rating must sit under it; the model cards give 1.6 V |
 | sg13_lv_nmos, sg13_lv_pmos | drain and source to bulk | 1.6 V | the 12 V junction breakdown (BVNPW) is for a diode bounded by STI; next to a gate the junction breaks down at BVDSS, and the model cards give 1.6 V |
-| cap_cmim | plate to plate | 15 V | the least breakdown of Section 2.12; no MIM here sees more than 1.6 V, so the margin does not matter |
+| cap_cmim | plate to plate | 15 V | the least breakdown of Section 2.12; no MIM here sees more than 3.02 V even at +10 dBm (C01 at ff_cold, 1.9 GHz), so the margin does not matter |
 | rhigh, rppd | none | not rated | Sections 2.8 and 2.9 give a current density and no voltage; the bench counts these devices and does not judge them |
 
 So every pair of a thin-oxide device is held to 1.6 V, in both polarities. Note also that the
@@ -62,8 +62,9 @@ benches/device_stress.py).
 
 The envelope settles within 4 ns. At ff_cold, 40 ns runs gave the same peaks as 10 ns runs to
 0.1 mV at all three tones (-2.5 dBm at 2.44 GHz, -1.25 dBm at 1.9 GHz, +6.25 dBm at 5.5 GHz), so
-no slow pumping of a node is missed. At 5 ps a sampled peak reads at most 0.4 % low at 5.5 GHz.
-A corner takes about 170 s (13 sessions of 10 to 17 s and the trim) on one core.
+no node pumps up within 40 ns. Slower drifts were not looked for. At 5 ps a sampled peak reads at
+most 0.4 % low at 5.5 GHz. A corner takes about 170 s on one core (the trim and 12 tone sessions of
+10 to 17 s).
 
 The measurements have unit tests in benches/tests/test_stress.py: a known peak across a pair and
 every pair of an NMOS with one terminal on ground, bisection on a known threshold (and one read the
@@ -172,7 +173,7 @@ used to go, M1's gate sees up to 2.83 V against its source.
 ## Compression and the figure of merit
 
 The datasheet's compression sweep used to run past 0 dBm up to +10 dBm, and the figure of merit
-took +10 dBm as P1dB, where M1 sees 2.1 to 2.3 V. The compression bench now stops at the
+took +10 dBm as P1dB, where M1 sees 2.3 to 2.8 V gate to source (full sweep above). The compression bench now stops at the
 datasheet's RF input rating at 2.44 GHz (`RATED_INPUT_DBM` in benches/stress.py, -3.75 dBm, the
 ff_cold figure, so the last level is -4 dBm). `make fom` reads each corner's rf_input_rating from
 the sign-off run's values and uses no level above the lower of that and the datasheet's rating.
@@ -188,13 +189,13 @@ the least over the four corners at the trimmed codes, from the runs above.
 
 | parameter | min | max | unit | condition |
 |---|---|---|---|---|
-| supply vdd | -0.3 | 1.6 | V | |
+| supply vdd | -0.3 | 1.6 | V | the minimum keeps the n-well junctions off |
 | fc0 to fc3, bc0 to bc4 | vdd - 1.6 | 1.6 | V | the pins drive only gates |
-| iref | -0.3 | 1.6 | V | |
+| iref | -0.3 | 1.6 | V | the minimum keeps the mirror's drain junction off |
 | RF input at rfin, 2.44 GHz | | -3.75 | dBm | available power from 50 ohm, rfin at 0 V DC |
 | RF input at rfin, 1.9 GHz | | -2.5 | dBm | as above |
 | RF input at rfin, 5.5 GHz | | +5 | dBm | as above |
-| operating temperature | -20 | 85 | C | the rated voltages hold up to 125 C |
+| operating temperature | -20 | 85 | C | the process specification states its 1.65 V gate condition at 125 C |
 
 rfout was never driven. The filter is symmetric, so rfout should rate like rfin, but no run shows
 it. A DC level on rfin or rfout other than 0 V is not rated. res1, tap1, res2 and tap2 connect
