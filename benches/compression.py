@@ -118,7 +118,8 @@ def main():
     figure("last_change_db", compression.last_change_db)
     if compression.point_dbm is None:
         print(f"p1db_in_dbm not reached: the gain moved {compression.last_change_db:+.3f} dB by "
-              f"{compression.last_dbm:+g} dBm, the RF input rating, where the sweep stops",
+              f"{compression.last_dbm:+g} dBm, the last level within the RF input rating "
+              f"({RATED_INPUT_DBM:+g} dBm)",
               flush=True)
         figure("p1db_beyond_dbm", compression.last_dbm)
     else:

@@ -180,7 +180,13 @@ the sign-off run's values and uses no level above the lower of that and the data
 The 1-dB point is now the level at which the gain has moved 1 dB from small signal either way,
 because the filter's gain rises with level (at tt, -2.13 dB at 0 dBm and -1.74 dB at +5 dBm in
 the stress runs above). Where no level reaches 1 dB, the rating stands in for P1dB and the figure
-of merit is a lower bound. Neither `make compression` nor `make fom` was rerun with these changes.
+of merit is a lower bound.
+
+The compression sweep was rerun at two corners (`make build/compression/tt.csv
+build/compression/ff_cold.csv`, 2026-12-23, extracted, 793 s two at a time). Each ran 14 levels
+from -30 to -4 dBm, and the gain moved +0.051 dB at tt and +0.088 dB at ff_cold by -4 dBm, so
+neither reaches a 1-dB point under the rating. ss_hot and ss_cold were not rerun, and `make fom`
+was not run, since it needs a whole sign-off run with the rf_input_rating row.
 
 ## Absolute maximum ratings
 
