@@ -2,7 +2,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antq_core.tcl
 
 set here [file dirname [file normalize [info script]]]
-foreach leaf {draw antq_qcell antq_capbank antq_bias} {
+foreach leaf {draw antq_qcell antq_capbank antq_bias antq_pdet} {
     source [file join $here $leaf.tcl]
 }
 
@@ -23,13 +23,25 @@ namespace eval floorplan {
     variable dac_height 24.2
     variable channel 7.0
     variable strip 32.0
+    variable band 29.0
 
     variable width [expr {2 * ($qcell_width + $bank_width)}]
     variable centre [expr {$width / 2.0}]
     variable row_bottom [expr {$dac_height + $channel}]
     variable row_top [expr {$row_bottom + $row_height}]
-    variable height [expr {$row_top + $strip}]
+    variable strip_top [expr {$row_top + $strip}]
+    variable height [expr {$strip_top + $band}]
     variable dac_left [expr {$centre - $dac_width / 2.0}]
+
+    # the detector pair in the band above the strip, centred; its pins in its own um
+    variable pdet_width 60.0
+    variable pdet_height 22.0
+    variable pdet_left [expr {$centre - $pdet_width / 2.0}]
+    variable pdet_bottom [expr {$strip_top + 3.0}]
+    variable pdet_port_y 16.7
+    variable pdet_vss {24.0 28.0}
+    variable pdet_vdd {54.3 55.3}
+    variable pdet_readings {den 3.25 vdet_in 19.19 vdet_out 40.51 vdet_ref 21.31}
 
     # columns of the qcell ports on the left half, mirrored on the right
     variable tap_column {1.5 7.5}
@@ -241,17 +253,72 @@ proc draw_antq_core {} {
         shape $flip stack5-7 [expr {$centre + $spur0}] $y0 [expr {$centre + $spur1}] $y1
     }
 
-    label_pins [concat $pins [resonator_pins]]
+    draw_detector
+    set resonator [resonator_pins]
+    label_pins [concat $pins [lrange $resonator 0 end-12] [detector_pins] [lrange $resonator end-11 end]]
     finish antq_core
+}
+
+# The detector pair sits in the band above the strip, between the ports. Each port feeds it on a
+# narrow Metal5 run, vss comes up from the top of both qcells' rings, and vdd up Metal4 risers at
+# the core's two edges; both rails span the core so that the ports see the same crossings.
+proc draw_detector {} {
+    namespace upvar floorplan width width row_top row_top strip_top strip_top height height \
+        pdet_left left pdet_bottom bottom pdet_port_y port_y pdet_vss vss pdet_vdd vdd
+    place antq_pdet XPDET $left $bottom
+
+    # ports from the stacks of rfin and rfout to the detector's side pins
+    set y [expr {$bottom + $port_y}]
+    foreach flip {0 1} {
+        shape $flip m5 52.0 [expr {$y - 0.3}] [expr {$left + 0.5}] [expr {$y + 0.3}]
+    }
+
+    # vss: Metal2 from each ring's top edge to a Metal3 rail under the detector
+    set rail_bottom [expr {$strip_top + 0.5}]
+    set rail_top [expr {$strip_top + 2.0}]
+    foreach x [list 9.75 [mirror 9.75]] {
+        rect m2 [expr {$x - 0.55}] [expr {$row_top - 1.2}] [expr {$x + 0.55}] $rail_top
+        via via1 $x [expr {$row_top - 0.6}]
+        via via2 $x [expr {$rail_bottom + 0.75}] 0.1 0.1
+    }
+    rect m3 9.2 $rail_bottom [mirror 9.2] $rail_top
+    lassign $vss x0 x1
+    rect m3 [expr {$left + $x0}] $rail_bottom [expr {$left + $x1}] [expr {$bottom + 1.0}]
+
+    # vdd: Metal4 risers from the decoupling's vdd columns to a Metal3 rail over the detector
+    set rail_bottom [expr {$height - 3.0}]
+    set rail_top [expr {$height - 1.5}]
+    foreach flip {0 1} {
+        shape $flip m4 0.2 10.0 1.0 $rail_top
+        shape $flip stack3-4 0.2 $rail_bottom 1.0 $rail_top
+    }
+    rect m3 0.2 $rail_bottom [mirror 0.2] $rail_top
+    lassign $vdd x0 x1
+    rect m3 [expr {$left + $x0}] [expr {$bottom + $floorplan::pdet_height - 1.0}] [expr {$left + $x1}] $rail_top
+}
+
+# the detector's pins at the top edge, over Metal2 stubs from its own: name layer x0 y0 x1 y1 ...
+proc detector_pins {} {
+    namespace upvar floorplan height height pdet_left left pdet_bottom bottom \
+        pdet_height pdet_height pdet_readings readings
+    set pins {}
+    foreach {name x} $readings {
+        set x0 [expr {$left + $x}]
+        set x1 [expr {$x0 + 0.3}]
+        rect m2 $x0 [expr {$bottom + $pdet_height - 1.0}] $x1 $height
+        lappend pins $name m2 $x0 [expr {$height - 1.0}] $x1 $height
+    }
+    return $pins
 }
 
 draw_antq_qcell
 draw_antq_capbank
 draw_antq_bias
+draw_antq_pdet
 draw_antq_resonators
 draw_antq_core
 
-foreach cell {antq_qcell antq_capbank antq_bias antq_resonators antq_core} {
+foreach cell {antq_qcell antq_capbank antq_bias antq_pdet antq_resonators antq_core} {
     load $cell
     gds write $cell.gds
 }
