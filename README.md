@@ -7,6 +7,8 @@ tapped inductor whose loss is partly cancelled by a Q-enhancement cell, after th
 feedback of Wang and Wang, "A Tunable Bandpass Filter Using Q-Enhanced and Semi-Passive Inductors
 at S-Band in 0.18-um CMOS" (Section 2.2). A 4-bit MIM bank tunes both resonators and a 5-bit current
 DAC biases both cells. A production trim at 27 C and 1.2 V sets the codes, which are static pins.
+In trim mode (pin den high) two matched power detectors at the ports give DC readings, so that a
+tester that cannot reach rfout can still trim the filter.
 
 ```
               C01                 C12                 C23
@@ -112,10 +114,11 @@ holds every part of the specification that is not built yet.
 | antq_capbank | xschem/antq_capbank.sch | res f0 f1 f2 f3 vdd vss |
 | antq_bias | xschem/antq_bias.sch | iref b0 b1 b2 b3 b4 bias vdd vss |
 | antq_jinv | xschem/antq_jinv.sch | rfin res1 res2 rfout |
+| antq_pdet | xschem/antq_pdet.sch | rfin rfout den vdet_in vdet_out vdet_ref vdd vss |
 | antq_resonators | spice/antq_resonators.spice | res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
-| antq_core | spice/antq_core.spice | rfin rfout res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
+| antq_core | spice/antq_core.spice | rfin rfout res1 tap1 res2 tap2 iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 den vdet_in vdet_out vdet_ref vdd vss |
 | ind_tapped | spice/ind_tapped.spice | p1 p2 p3 |
-| antq | spice/antq.spice | rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 vdd vss |
+| antq | spice/antq.spice | rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 den vdet_in vdet_out vdet_ref vdd vss |
 
 antq_resonators is the core without its three coupling capacitors. The stability and zin benches
 test each resonator alone on it, with all of its own wiring. Every cell above ind_tapped is drawn
@@ -123,10 +126,11 @@ in layout/ (see the layout design note), and the inductors stay outside the core
 
 | configuration | kind | cells drawn and checked | rows |
 |---|---|---|---|
-| signoff/antq.toml | models | none, it simulates the extractions of antq_core, antq_resonators, antq_bias, antq_qcell and antq_capbank | every locked row |
+| signoff/antq.toml | models | none, it simulates the extractions of antq_core, antq_resonators, antq_bias, antq_qcell, antq_capbank and antq_pdet | every locked row, and the project's own rows of the DAC's codes, the detectors, the trim through them, the settling and the RF input rating |
 | signoff/antq_core.toml | analog | antq_core | insertion_loss |
 | signoff/antq_resonators.toml | analog | antq_resonators, antq_core | stability_re_zin |
 | signoff/antq_bias.toml | analog | antq_bias, antq_qcell | dac_dnl |
+| signoff/antq_crossing.toml | models | none, it simulates the extraction of antq_core | the trim at the crossing of slow transistors and best-case passives: trim_ok and the held bias code, nominal and over 10 mismatch samples |
 
 The tapped inductor is the project's lumped model outside the core, with a constant series
 resistance in each half. The datasheet gives its values, the code levels and the reference current
@@ -134,20 +138,27 @@ that the benches supply (Pins and Operating conditions).
 
 ## Trim
 
-The production trim (trim/) is described in the datasheet (Trim). It runs at 27 C and 1.2 V at the
-corner's process and passives, and talks to a small tester interface. Its ngspice backend runs the
-whole filter in one libngspice session, so a mismatch sample keeps its draw through the trim.
+The production trim (trim/) is described in the datasheet (Trim and Trim mode). It runs at 27 C and
+1.2 V at the corner's process and passives, and talks to a small tester interface with two
+implementations: |S21| from the filter itself (trim/fixture.py), and the detector pair read by a DC
+voltmeter (trim/detector.py), which turns readings into |S21| through the detectors' calibrated
+law, the tester's S11 and a guard band. The ngspice binding (simulator/) runs the whole filter in
+one libngspice session, so a mismatch sample keeps its draw through the trim.
 
 ## Benches
 
 | bench | kind | rows |
 |---|---|---|
-| filter | command: trim, AC from 0.5 to 5 GHz and .noise at 2.44 GHz at the corner, on antq_core | centre_frequency, bandwidth, insertion_loss, return_loss, tuning_span, the two mismatch rows, noise_figure, rejection_1g5 |
+| filter | command: trim, AC from 0.5 to 5 GHz and .noise at 2.44 GHz at the corner, on antq_core, with den low and then high | centre_frequency, bandwidth, insertion_loss, return_loss, tuning_span, the two mismatch rows, noise_figure, rejection_1g5, trim_bias_code and its mismatch row, detector_loading_s21, detector_loading_s11 |
 | stability | command: trim, then antq_resonators with its inductors at trim code + 2: Re(Zin) from 0.1 to 10 GHz, a supply step from the operating point to the far end of 1.08 to 1.32 V and back, and a power-up check of the bias | stability_re_zin, stability_ringing |
 | zin | command: the Re(Zin) part of the stability bench alone, for signoff/antq_resonators.toml | stability_re_zin |
 | tone | command: trim, then 2.44 GHz tones at -30 and -15 dBm in transient, each in a fresh session, and the first tone repeated | function_typical, function, compression, supply_power |
 | dac | deck: a transient staircase of the 32 codes, antq_bias loaded by both cells | dac_dnl |
 | capbank | deck: the bank's capacitance, steps and Q per code at 2.44 GHz, and its off switches under RF swing | none, a design bench |
+| settle | command: trim, then antq_resonators with its inductors without RF: the loop gates 5 us after a bias-code step and the bank switch nodes 1 us after a frequency-code step, turned into dB through the AC sensitivity of \|S21\| | settle_bias, settle_frequency |
+| pdet | command: antq_pdet alone, each port through 50 ohm: law, flatness, zero, step response, current, ratio error under mismatch and reading noise | the detector rows (detector design note) |
+| dettrim | command: the production trim through the detector tester on the extracted core's AC response and the detectors' law from short runs of antq_pdet, against the \|S21\| trim on the same part, then the loss rows at its own codes | dettrim_* |
+| stress | command: trim, then 2.44, 1.9 and 5.5 GHz tones on the whole filter, bisection on the available power against every device's rated voltage | rf_input_rating |
 | model | command: trim, then block runs of the extracted resonators (every bias code), bank (every frequency code) and core (held codes) at the corner, the Verilog-A model fitted to them, and model and transistors compared at the held codes | model_agreement |
 
 Targets outside CI, each run once and recorded in doc/:
@@ -155,14 +166,15 @@ Targets outside CI, each run once and recorded in doc/:
 | target | what it runs | record |
 |---|---|---|
 | `make rolloff` | the resonator-alone Zin comparison of roll-off networks | Q-enhancement cell design note |
-| `make crossings` | the dac, stability and filter benches at the crossings of the ranges, on the schematic | crossings note |
+| `make crossings` | the dac, stability and filter benches at the crossings of the ranges, on the extraction, with mismatch samples | crossings note |
+| `make stress-sweep` | every tone at every level from -20 to +10 dBm at each corner, against the rated voltages | RF input rating design note |
 | `make zin-wide` | Re(Zin) of each extracted resonator alone to 40 GHz at ss_cold and ff_cold | Q-enhancement cell design note |
 | `make plots` | the layout plot doc/img/antq_core.png from the GDS | layout design note |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model (also part of `make test`) | |
 | `make model-map` | the model at all 16 x 32 pairs of codes at each corner | Verilog-A model design note, datasheet |
 | `make model-temperature` | the model at the held codes from -20 to 85 C at tt | Verilog-A model design note, datasheet |
 | `make touchstone` | a .s2p file of the extracted filter at the held codes for each corner, with the NF of ngspice's `sp` analysis | RF views design note |
-| `make compression` | 2.44 GHz tones from -30 dBm up at each corner and the input 1-dB point | RF views design note, datasheet |
+| `make compression` | 2.44 GHz tones from -30 dBm up to the RF input rating at each corner, and the level of a 1 dB gain change either way | RF views design note, datasheet |
 | `make fom` | the reference paper's figure of merit at each corner | RF views design note, datasheet |
 | `make results-tables` | the results tables of this README and the datasheet from a sign-off run (`RESULTS_RUN`, by default build/signoff/antq) | README, datasheet |
 | `make datasheet-plots` | the datasheet's PNGs from the last sign-off run and the targets above (needs matplotlib) | datasheet |
@@ -171,8 +183,9 @@ Targets outside CI, each run once and recorded in doc/:
 
 doc/datasheet.md is the datasheet. doc/ also holds the design notes of the cell
 (qcell_rolloff.md), the bank (capbank.md), the DAC (bias_dac.md), the layout (layout.md), the
-Verilog-A model (model.md), the RF views (rf_views.md) and the curve files (datasheet_curves.md),
-the crossings (crossings.md), the design failures met so far, and the design review findings.
+Verilog-A model (model.md), the detector pair (pdet.md), the RF input rating (rf_rating.md), the RF
+views (rf_views.md) and the curve files (datasheet_curves.md), the crossings (crossings.md), the
+design failures met so far, and the design review findings.
 
 ## CI
 
