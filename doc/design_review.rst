@@ -4,7 +4,8 @@ Design review findings
 These findings on the plan came from hand calculation and small nodal models made before any
 circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of the plan. R8 to
 R11 and T1 to T4 came from a reading of the first cut's netlists and waveforms and a review of the
-layout plan, checked with short schematic runs. Each is a failing case, with the fix the design
+layout plan, checked with short schematic runs. D1 to D8 came from a review of the trim mode before
+it was designed, and from held-out runs on the extracted core. Each is a failing case, with the fix the design
 carries and the test or run that checks it.
 
 .. list-table::
@@ -149,6 +150,69 @@ carries and the test or run that checks it.
        as ``gm_over_bound_schematic``. The loop gates are probed by their flattened names on an
        extraction (``xres.xq1_gate``).
      - stability and zin benches on the extraction
+   * - D1
+     - high
+     - No RF input rating, while the compression sweep and the figure of merit went to +10 dBm,
+       where M1 sees 2.1 to 2.3 V drain to source. The gain also rose by 1.4 dB at ff_cold.
+     - Every terminal pair of the thin-oxide devices is rated 1.6 V and the MIM 15 V (RF input
+       rating design note). The stress bench finds the rating at 2.44, 1.9 and 5.5 GHz by
+       bisection, compression and the figure of merit stop at it, and a 1 dB gain change either
+       way counts as the 1-dB point. The circuit mends are in the same note.
+     - stress bench, ``rf_input_rating`` at all four corners; ``make stress-sweep``,
+       ``make compression``, ``make fom``
+   * - D2
+     - medium
+     - The README's main command built no model, so every bench of signoff/antq.toml stopped on
+       a missing OSDI file in a fresh clone.
+     - ``make`` alone builds the netlists, the layout and the model, and the README's command is
+       ``make && signoff sim ...``.
+     - the README's command in a fresh clone with an empty HOME
+   * - D3
+     - high
+     - A reading error of a few hundredths of a dB moved the detector trim by up to 9 bias codes,
+       and upwards, where the stability rows were never run.
+     - One guard band E (the detector's own terms and the tester's S11 residual) lowers every
+       loss reading, so the detector trim holds the \|S21\| search's code or up to 2N codes
+       below it, never above.
+     - dettrim bench: ``dettrim_bias_not_above``, ``dettrim_bias_within_guard``,
+       ``dettrim_reading_within_guard`` and the loss rows at its codes
+   * - D4
+     - high
+     - \|1 + S11\|^2 at 2.44 GHz moves 0.07 to 0.18 dB between bias code 0 and the trim code, so
+       one threshold taken once stops the search early.
+     - The detector tester takes S11 at the codes of each loss reading. The logic's threshold
+       word comes with each reading.
+     - dettrim bench (S11 at each reading's codes, with a -40 dB residual in the direction
+       that reads more loss); the logic's bench with the search
+   * - D5
+     - high
+     - Settling with the tone on, mismatch with tones and a stepped stress sweep would have put
+       about 3 h on CI, and dettrim meant to read another bench's results.
+     - Settling without RF through the AC sensitivity of \|S21\|, the detector's step and
+       mismatch on antq_pdet alone, the rating by bisection, the full sweep as a make target,
+       and dettrim's own short detector runs.
+     - CI wall time, printed per configuration
+   * - D6
+     - medium
+     - Detector tilt and law error move the 3-dB midpoint by about 1.4 MHz, enough to pick the
+       neighbouring frequency code on a near tie.
+     - The frequency code may be the neighbour where the \|S21\| trim's two midpoints lie within
+       twice the detector's midpoint error of equal distance from 2.44 GHz, and the bias code is
+       compared with an \|S21\| search at the code of the detector trim's own bias steps.
+     - dettrim bench, ``dettrim_frequency_code`` and ``midpoint_error_mhz``
+   * - D7
+     - medium
+     - Static tables in the logic's bench read the same however long the logic waits.
+     - Readings settle exponentially in the logic's bench, which asserts the waits.
+     - the logic's bench, built with the tester-side search (pending)
+   * - D8
+     - high
+     - At the crossing of ss transistors and best-case passives the trim held bias code 26 and
+       one of ten samples needed 30, where the trim fails.
+     - The replica in the bias DAC is 6 of M1's 24 fingers in place of 8, so each M1 carries
+       4 times the DAC current. The crossing is a configuration of its own.
+     - signoff/antq_crossing.toml (``crossing_trim_code`` at most 20, every sample at most 27,
+       ``trim_ok``); ``trim_bias_code`` at every corner; ``make crossings``
 
 Figures on the extracted core
 -----------------------------
