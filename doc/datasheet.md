@@ -32,6 +32,9 @@ each terminal), which the integrator replaces with the real spirals.
 | iref | in | current into the pin, with the pin near 0.4 V | reference of the bias DAC |
 | fc0 to fc3 | in | CMOS, 0 or vdd, static | frequency code, fc0 is the LSB, code 15 gives the lowest band |
 | bc0 to bc4 | in | CMOS, 0 or vdd, static | bias code of both Q-enhancement cells, bc0 is the LSB, code 0 turns the cells off |
+| den | in | CMOS, 0 or vdd | trim mode: high powers the detector pair, low (normal operation) turns it off |
+| vdet_in, vdet_out | out | DC, into a voltmeter of 10 Mohm or more | readings of the detectors at rfin and rfout, taken against vdet_ref |
+| vdet_ref | out | DC, as above | the detectors' replica, the zero of both readings |
 | vdd | supply | 1.2 V | supply of the cells, the DAC and the bank drivers |
 | vss | ground | 0 V | ground, the inductors' far ends (p3) and the RF ground |
 
@@ -57,6 +60,38 @@ code up to the lowest code with 2.5 dB of loss or better at 2.44 GHz, sweeps the
 once more at that bias code, and holds both codes. A trim that needs a bias code above 29 reports
 failure. The held codes are then kept at every supply and temperature. The procedure is
 trim/procedure.py, and the trim path plots below show it on the extracted core at each corner.
+
+## Trim mode
+
+In the product rfout drives the radio's own LNA, so a production tester cannot measure |S21|. It
+has its own source on rfin, the S11 it measures at the pad, the code pins, den, and a DC voltmeter
+on vdet_in, vdet_out and vdet_ref. With den high the two detectors are powered, and the same
+procedure runs on their readings:
+
+1. Hold den high and the codes of the step. Take a zero reading of vdet_out - vdet_ref and
+   vdet_in - vdet_ref with the tone off.
+2. For the frequency sweep, play each tone at -20 dBm of available power and read vdet_out alone.
+   The calibrated law of the output detector turns each reading, less its zero, into the squared
+   voltage at rfout, which against the source's incident wave gives |S21| up to a constant. Only
+   the shape matters for the 3-dB midpoints.
+3. For the loss at 2.44 GHz, read both detectors, turn each into its squared port voltage and take
+   the ratio. Because the input detector sees the pad's voltage and not the incident wave, the
+   ratio is corrected by |1 + S11|^2, with S11 measured by the tester at the codes of that reading.
+4. Lower every loss reading by the guard band E, so that the procedure aims at 2.5 dB + E.
+
+E is the sum of the detector's own terms on the loss reading (law, match of the pair under
+mismatch, loading between den low and high, and reading noise), budgeted at 0.054 dB, and the
+tester's S11 residual, 0.08 dB at a -40 dB calibration residual. So E = 0.134 dB, and the detector
+trim holds the bias code of an |S21| trim at the same frequency code or up to 2N codes below it,
+where N = E / 0.027 dB rounded up (5). It never holds a higher code, so the stability rows, run at
+the |S21| trim's code + 2, cover it. The frequency code is the |S21| trim's, or its neighbour where
+the two nearest midpoints lie within twice the detector's midpoint error of equal distance from
+2.44 GHz. The procedure takes about 5,800 readings (two sweeps of 16 codes by 181 tones, their
+zero readings, and the bias steps), printed by the dettrim bench as `readings`.
+
+The tester's side lives in trim/detector.py behind the same tester interface as the |S21| trim.
+The detector design note gives the law, the flatness, the zero, the step response, the current
+and each term of E as measured.
 
 ## Results
 
