@@ -2,8 +2,8 @@
 
 antq_bias turns the PTAT reference current into the gate bias of both Q-enhancement cells. It copies
 iref into a PMOS gate line, switches 31 equal PMOS unit sources onto the `bias` net in binary groups, and
-sinks the sum in a diode-connected NMOS made of 8 of the 24 fingers of the qcell's M1. Each qcell gate sits at
-V(bias) through its own gate resistor, so M1 carries 3 times the DAC current (times a DIBL factor,
+sinks the sum in a diode-connected NMOS made of 6 of the 24 fingers of the qcell's M1. Each qcell gate sits at
+V(bias) through its own gate resistor, so M1 carries 4 times the DAC current (times a DIBL factor,
 because M1 works at Vds = vdd and the replica at Vds = Vgs).
 
 | port | direction | function |
@@ -31,8 +31,12 @@ the code, and that is the current the testbench measures. Current steering to a 
 the supply current at full scale, so it was not used. The reference diode has always-on copies of the
 unit switch (MT1 to MT5), so reference and output units see the same series drop.
 
-The replica MD is sg13_lv_nmos W=16u L=0.13u in 8 fingers, a third of M1, so each cell draws about
-6 uA a code. The bias code that the trim holds at each corner is in the generated results tables
+The replica MD is sg13_lv_nmos W=12u L=0.13u in 6 fingers, a quarter of M1, so each cell draws
+about 8 uA a code. The ratio is set by the crossing of slow transistors with best-case passives,
+where the trim needs the most current: there the nominal trim must hold bias code 20 or less and
+every mismatch sample 27 or less (signoff/antq_crossing.toml), so that trim code + 2 stays inside
+the DAC with margin. At code 31 a cell then draws about 0.41 mA at ff_cold (`signoff sim
+signoff/antq.toml dac --corner ff_cold --samples 0`, extracted) against its budget of 0.8 mA. The bias code that the trim holds at each corner is in the generated results tables
 (datasheet, Results). At code 0 nothing flows into the replica except the leakage of the 31 off
 switches, and `bias` rests near 0.16 V, well below threshold, so M1 is off.
 
@@ -80,8 +84,8 @@ prints the worst |DNL| (each step over the mean step, minus one). It also prints
 `cell_ma_code31` (one qcell's current at code 31). Any measure that finds nothing fails the run, and the
 DNL arithmetic is checked on two staircases with known answers before the measured one.
 
-On the schematic, with 30 fixed-seed mismatch samples, `signoff sim signoff/antq.toml dac --corner
-tt` gave this before the cell was drawn:
+On the schematic, with 30 fixed-seed mismatch samples and the first 8-finger replica,
+`signoff sim signoff/antq.toml dac --corner tt` gave this before the cell was drawn:
 
 | corner | worst DNL (LSB) | headroom at code 31 (V) | one qcell at code 31 (mA) |
 |---|---|---|---|

@@ -21,6 +21,18 @@ ss_hot, ss_cold and ff_cold, with 0.378 V of headroom at ss_cold. The replica is
 M1, so a cell draws 3 times the DAC current (bias DAC design note). The bias codes held with it are
 in the generated results tables (datasheet, Results).
 
+## Bias DAC out of codes at a crossing
+
+With the 8-finger replica each M1 carried 3 times the DAC current. On the extracted core, at the
+crossing of slow transistors with best-case passives, the trim held bias code 26, and one of ten
+fixed-seed mismatch samples needed code 30, where the trim reports failure; at ff_cold sample 9
+needed 26. The mismatch rows ran at tt alone and the crossings had run on the schematic without
+samples, so no run had shown it. The replica is now 6 fingers, so each M1 carries 4 times the DAC
+current. `signoff sim signoff/antq_crossing.toml filter --corner ss_bcs_cold` (extracted, before
+the detector was drawn in) then held code 19, and 17 to 22 over the ten samples; the same run at
+ff_cold held 17, and 15 to 19 over its samples. The crossing is a configuration of its own now
+(signoff/antq_crossing.toml).
+
 ## Bank centred on the unbiased filter
 
 With the fixed bank capacitor CF set for 0.94 pF of bank capacitance at the middle code, the
