@@ -1,8 +1,8 @@
 # antq core layout
 
 The core is everything of the filter but its two tapped inductors: both Q-enhancement cells, both
-banks, the bias DAC, the supply decoupling and the J-inverter's coupling capacitors. It measures
-263.4 x 172.2 um (0.0454 mm^2, against a budget of 0.06 mm^2) and is drawn in Magic by
+banks, the bias DAC, the supply decoupling, the J-inverter's coupling capacitors and the detector
+pair. It measures 263.4 x 201.2 um (0.0530 mm^2, against a budget of 0.06 mm^2) and is drawn in Magic by
 layout/antq_core.tcl, which places the kit's own device generators and paints the wires between
 them. It sources one script per leaf and layout/draw.tcl, the few drawing procedures that every
 cell shares (a rectangle, a via stack, a placed cell, the ports). `make layout` runs it and writes
@@ -18,12 +18,13 @@ doc/img/antq_core.png, made by layout/plot.py.
 | antq_qcell | layout/antq_qcell.tcl | 72 x 109 | M1 (24 fingers), C1 (one MIM), C2, R1, R2 |
 | antq_capbank | layout/antq_capbank.tcl | 59.7 x 109 | CF, 15 units in two interleaved rows, 8 inverters |
 | antq_bias | layout/antq_bias.tcl | 124 x 24.2 | 31 DAC units and 5 reference units in one row, the mirror, the replica of M1 |
-| antq_resonators | layout/antq_core.tcl | 263.4 x 172.2 | two qcells, two banks, the DAC, the decoupling, every route |
-| antq_core | layout/antq_core.tcl | 263.4 x 172.2 | antq_resonators with C01, C12A, C12B and C23 |
+| antq_pdet | layout/antq_pdet.tcl | 60 x 22 | both detectors and their replica in one row, with a dummy column at each end (detector design note) |
+| antq_resonators | layout/antq_core.tcl | 263.4 x 201.2 | two qcells, two banks, the DAC, the decoupling, every route |
+| antq_core | layout/antq_core.tcl | 263.4 x 201.2 | antq_resonators with C01, C12A, C12B and C23, and antq_pdet |
 
-antq_resonators is the core with only the three coupling capacitors left out and all of its
-routing kept, so that each resonator can be tested alone with its own wiring. antq_core is
-antq_resonators and the capacitors, and nothing else.
+antq_resonators is the core with only the three coupling capacitors and the detector pair left
+out and all of its own routing kept, so that each resonator can be tested alone with its own
+wiring. Its res and tap columns run up to the core's top edge.
 
 ## Floorplan
 
@@ -37,7 +38,8 @@ tap and res routes never cross.
 | 0 to 24.2 | the DAC at the centre, a 55 x 23.6 um decoupling MIM on either side, the vss strap along the bottom edge |
 | 24.2 to 31.2 | channel: the frequency code on four Metal2 tracks, the bias route on Metal5 |
 | 31.2 to 140.2 | the row: qcell1, bank1, bank2, qcell2, sharing a vss strap (Metal1 to Metal3) and a vdd strap (Metal2, Metal3) along its bottom |
-| 140.2 to 172.2 | res bars on TopMetal2, C01 and C23 at the ports, the two halves of C12 at the centre, the pins |
+| 140.2 to 172.2 | the strip: res bars on TopMetal2, C01 and C23 at the ports, the two halves of C12 at the centre |
+| 172.2 to 201.2 | the detector band: antq_pdet at the centre over a vss rail (Metal3), a vdd rail (Metal3) along the top edge, the pins |
 
 res runs on TopMetal2 from the qcell's column over the bank (whose own TopMetal2 plane meets it
 at the bank's top edge) to a short spur at the centre. The halves of C12 sit between the two
@@ -51,6 +53,14 @@ equal lengths either way. Each decoupling MIM has a vdd column on Metal4 at the 
 lands on the qcell's vdd strap, and a vss riser on Metal3 that joins the bottom strap to the
 row's vss strap. The DAC takes vdd from the end of its rail to the left column on Metal2.
 
+The detector pair sits in its own band above the strip, centred between the ports, so that its
+two inputs are mirror images. Each port reaches it on a 0.6 um Metal5 run of about 49 um from the
+port's stack. Its vss comes up Metal2 from the top edge of each qcell's substrate ring to a Metal3
+rail under the cell, and its vdd up a Metal4 riser at each edge of the core (an extension of the
+decoupling's vdd columns) to a Metal3 rail along the top. Both rails span the core, so rfin and
+rfout cross the same wiring. The readings and den leave the cell's top edge on Metal2 straight to
+the core's top edge.
+
 ## Pins
 
 | pin | layer | edge |
@@ -59,6 +69,7 @@ row's vss strap. The DAC takes vdd from the end of its rail to the left column o
 | rfin, rfout | TopMetal2, 10 um wide | top |
 | iref, bc0 to bc4 | Metal2 | bottom, at the DAC |
 | fc0 to fc3 | Metal2 | left |
+| den, vdet_in, vdet_out, vdet_ref | Metal2, 0.3 um wide | top, above the detector pair |
 | vdd, vss | Metal3 | left, on the row's straps; vss also along the bottom |
 
 ## Checks
