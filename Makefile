@@ -2,7 +2,7 @@
 CELLS := antq_qcell antq_capbank antq_bias antq_jinv antq_pdet
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := antq_qcell antq_capbank antq_bias antq_resonators antq_core
+DRAWN := antq_qcell antq_capbank antq_bias antq_pdet antq_resonators antq_core
 XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 

@@ -2,7 +2,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/antq_core.tcl
 
 set here [file dirname [file normalize [info script]]]
-foreach leaf {draw antq_qcell antq_capbank antq_bias} {
+foreach leaf {draw antq_qcell antq_capbank antq_bias antq_pdet} {
     source [file join $here $leaf.tcl]
 }
 
@@ -248,10 +248,11 @@ proc draw_antq_core {} {
 draw_antq_qcell
 draw_antq_capbank
 draw_antq_bias
+draw_antq_pdet
 draw_antq_resonators
 draw_antq_core
 
-foreach cell {antq_qcell antq_capbank antq_bias antq_resonators antq_core} {
+foreach cell {antq_qcell antq_capbank antq_bias antq_pdet antq_resonators antq_core} {
     load $cell
     gds write $cell.gds
 }
