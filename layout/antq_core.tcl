@@ -38,7 +38,7 @@ namespace eval floorplan {
     variable pdet_height 22.0
     variable pdet_left [expr {$centre - $pdet_width / 2.0}]
     variable pdet_bottom [expr {$strip_top + 3.0}]
-    variable pdet_port_y 16.7
+    variable pdet_port_y 5.3
     variable pdet_vss {24.0 28.0}
     variable pdet_vdd {54.3 55.3}
     variable pdet_readings {den 3.25 vdet_in 19.19 vdet_out 40.51 vdet_ref 21.31}

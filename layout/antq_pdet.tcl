@@ -3,7 +3,9 @@
 # Six columns of 9.6 um: a dummy column at each end, then in, ref, bias and out. Each column
 # holds a sink at the bottom, a follower above it, a vertical rhigh bar at one side and the
 # rppd output resistor at the other. ref and out are mirror images of bias and in, so the
-# layout is symmetric about the centre line. Two rows of 8 um MIMs cover the devices.
+# layout is symmetric about the centre line. Two rows of 8 um MIMs cover the devices: the
+# port capacitors sit in the lower row at the side edges, away from other wiring, and CF of
+# each branch spans several plates joined on TopMetal1.
 namespace eval pdet {
     variable width 60.0
     variable height 22.0
@@ -16,13 +18,18 @@ namespace eval pdet {
     variable bar_x 0.75
     variable bar_y 11.0
     variable fet_x 5.35
-    variable sink_y 4.9
-    variable follower_y 11.3
+    variable follower_y 13.2
+    variable dummy_y 11.2
     variable riso_x 8.54
     variable riso_y 16.7
 
     # MIM rows: centres of the lower and upper row
     variable row_y {5.3 16.7}
+
+    # Metal2 levels: gate bar under the followers, source bar, vdd vias
+    variable gate_y 8.95
+    variable source_y 9.6
+    variable vdd_y 12.4
 }
 
 # x of a column offset, mirrored within the column where it is flipped
@@ -57,8 +64,8 @@ proc pdet::via {column cut x y {half_x 0.1} {half_y 0.1}} {
     }
 }
 
-# TopMetal1 from a MIM's top plate down to a Metal5 island and a stack to Metal2; via5 is
-# the TopVia1 area, centred in the island
+# TopMetal1 from a MIM's top plate to a Metal5 island and a stack down to Metal2; via5 is the
+# TopVia1 area, at least 0.7 um so that Magic writes a cut
 proc pdet::drop {column tab island cut} {
     lassign $tab x0 y0 x1 y1
     rect $column m6 $x0 $y0 $x1 $y1
@@ -70,16 +77,19 @@ proc pdet::drop {column tab island cut} {
 
 proc draw_antq_pdet {} {
     namespace upvar pdet width width height height ring ring bar_x bar_x bar_y bar_y \
-        fet_x fet_x sink_y sink_y follower_y follower_y riso_x riso_x riso_y riso_y row_y row_y
+        fet_x fet_x follower_y follower_y dummy_y dummy_y \
+        riso_x riso_x riso_y riso_y row_y row_y
 
     start antq_pdet
-    set plain {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
-    set sink [magic::gencell_makecell sg13g2::sg13_lv_nmos w 6 l 6 nf 1 {*}$plain]
-    set follower [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 0.13 nf 2 {*}$plain]
+    set plain {viasrc 0 viadrn 0 viagate 0}
+    set sink [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 6 nf 1 topc 1 botc 0 {*}$plain]
+    set bias_sink [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.5 l 6 nf 1 topc 1 botc 0 {*}$plain]
+    set follower [magic::gencell_makecell sg13g2::sg13_lv_nmos w 8 l 0.13 nf 1 topc 0 botc 1 {*}$plain]
+    set dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 0.13 nf 1 topc 0 botc 1 {*}$plain]
     set bar [magic::gencell_makecell sg13g2::rhigh w 0.5 l 18 bar 0 guard 0]
     set riso [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.5 bar 0 guard 0]
-    set small_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 {*}$plain]
-    set small_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 {*}$plain]
+    set small_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
+    set small_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
     set mim [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
     load antq_pdet
 
@@ -92,13 +102,24 @@ proc draw_antq_pdet {} {
     }
     stack 1 3 0 0 $width $ring
 
-    # devices: column 0 and 5 hold the dummies, 1 in, 2 ref, 3 bias (MBS, MBF), 4 out
-    set names {{DS0 DF0 RB1} {MSIN MFIN RGIN RIIN} {MSREF MFREF RGREF RIREF} {MBS MBF RB2}
+    # devices: columns 0 and 5 hold the dummies and RB1 and RB2, 1 in, 2 ref, 3 bias, 4 out
+    set names {{DS0 DF0 RB1} {MSIN MFIN RGIN RIIN} {MSREF MFREF RGREF RIREF} {MBS MBF RB2 ""}
                {MSOUT MFOUT RGOUT RIOUT} {DS5 DF5}}
     foreach column {0 1 2 3 4 5} group $names {
         lassign $group sink_name follower_name bar_name riso_name
-        place $sink $sink_name [pdet::x $column $fet_x] $sink_y
-        place $follower $follower_name [pdet::x $column $fet_x] $follower_y
+        set x [pdet::x $column $fet_x]
+        if {$column == 3} {
+            place $bias_sink ${sink_name}A $x 6.65
+            place $bias_sink ${sink_name}B $x 3.4
+        } else {
+            place $sink ${sink_name}A $x 6.9
+            place $sink ${sink_name}B $x 3.6
+        }
+        if {$column == 0 || $column == 5} {
+            place $dummy $follower_name $x $dummy_y
+        } else {
+            place $follower $follower_name $x $follower_y
+        }
         if {$bar_name ne ""} {
             place $bar $bar_name [pdet::x $column $bar_x] $bar_y
         }
@@ -107,9 +128,11 @@ proc draw_antq_pdet {} {
         }
     }
 
-    # MIMs: the upper row couples the ports, the lower row filters, CF of each branch spans both
-    set upper {CCIN CFINA CFREFA CCREF CFOUTA CCOUT}
-    set lower {"" CFINB CFREFB CB CFOUTB ""}
+    # MIMs: the port capacitors in the lower row at the side edges with no plate beside them,
+    # CF of each branch over two plates, the replica's coupling capacitor and CB in the bias
+    # column
+    set upper {CFINB CFINA CFREFA CCREF CFOUTA CFOUTB}
+    set lower {CCIN "" CFREFB CB "" CCOUT}
     foreach column {0 1 2 3 4 5} top $upper bottom $lower {
         set x [pdet::x $column 4.8]
         place $mim $top $x [lindex $row_y 1]
@@ -128,146 +151,179 @@ proc draw_antq_pdet {} {
     finish antq_pdet
 }
 
-# Sinks: source to the ring, drain up to the follower's sources, gates on one nsink bar
+# Sinks: each is two long devices in series, stacked in the column. The upper drain goes up to
+# the follower's source, the lower source to the ring; the joint runs on Metal2 along the left
+# strips, and the lower gate reaches the nsink bar over the upper device.
 proc draw_pdet_sinks {} {
-    namespace upvar pdet sink_y sink_y
-    set strip_bottom [expr {$sink_y - 3.025}]
-    set strip_top [expr {$sink_y + 2.835}]
-    set bar_bottom [expr {$sink_y + 3.045}]
-    set bar_top [expr {$sink_y + 3.205}]
+    set bar_bottom 7.945
+    set bar_top 8.105
 
     foreach column {0 1 2 3 4 5} {
-        pdet::rect $column m1 2.03 0.5 2.29 $strip_bottom
+        if {$column == 3} {
+            lassign {6.65 3.4 1.275 1.085 1.295} upper lower strip_low strip_high pad
+        } else {
+            lassign {6.9 3.6 1.025 0.835 1.045} upper lower strip_low strip_high pad
+        }
+        set upper_bottom [expr {$upper - $strip_low}]
+        set lower_bottom [expr {$lower - $strip_low}]
+        set lower_top [expr {$lower + $strip_high}]
+
+        # lower source to the ring
+        pdet::rect $column m1 8.41 0.5 8.67 $lower_bottom
         if {$column == 0 || $column == 5} {
-            # dummy: drain and gate on vss too
-            pdet::rect $column m1 8.41 0.5 8.67 $strip_bottom
-            pdet::rect $column m1 2.03 $strip_top 2.4 $bar_top
+            # dummies: every strip and both gates on vss
+            pdet::rect $column m1 2.03 0.5 2.29 $lower_bottom
+            pdet::rect $column m1 2.03 [expr {$lower_top - 0.1}] 2.4 [expr {$upper_bottom + 0.1}]
+            pdet::rect $column m1 8.3 [expr {$lower_top - 0.1}] 8.67 [expr {$upper_bottom + 0.1}]
+            pdet::rect $column m1 2.03 7.6 2.4 $bar_top
             continue
         }
-        pdet::via $column via1 8.54 [expr {$strip_top - 0.235}]
+
+        # joint: lower drain to upper source, both left strips
+        pdet::via $column via1 2.16 [expr {$lower_top - 0.2}]
+        pdet::via $column via1 2.16 [expr {$upper_bottom + 0.2}]
+        pdet::rect $column m2 2.06 [expr {$lower_top - 0.35}] 2.26 [expr {$upper_bottom + 0.35}]
+
+        # lower gate up to the nsink bar, upper drain up to the follower
+        set lower_pad [expr {$lower + $pad + 0.08}]
+        pdet::via $column via1 5.35 $lower_pad
+        pdet::via $column via1 5.35 8.025
+        pdet::rect $column m2 5.25 [expr {$lower_pad - 0.15}] 5.45 8.175
+        pdet::via $column via1 8.54 7.5
     }
 
-    # nsink bar over the gates of the four active sinks; MBS is the diode
+    # nsink bar over the gates of the upper devices; MBS is the diode
     rect m1 [pdet::x 1 2.37] $bar_bottom [pdet::x 4 2.37] $bar_top
     pdet::rect 3 m1 8.3 $bar_bottom 8.67 $bar_top
-    pdet::rect 3 m1 8.41 [expr {$strip_top - 0.1}] 8.67 $bar_top
+    pdet::rect 3 m1 8.41 7.635 8.67 $bar_top
 }
 
-# Followers: sources joined on Metal2 and down to the sink's drain, drain to vdd, gate to the
-# rhigh bar's lower head through a riser at the column's edge
+# Followers: gate contact at the bottom onto a short Metal2 bar to the gate riser, source to
+# the sink's drain riser, drain to the vdd bus
 proc draw_pdet_followers {} {
-    namespace upvar pdet sink_y sink_y follower_y follower_y bar_y bar_y riso_y riso_y
-    set strip_bottom [expr {$follower_y - 2.025}]
-    set strip_top [expr {$follower_y + 1.835}]
-    set pad_bottom [expr {$follower_y + 2.045}]
-    set pad_top [expr {$follower_y + 2.205}]
-    set sink_via [expr {$sink_y + 2.6}]
-    set source_y 9.6
-    set vdd_y 12.4
-    set gate_y 13.5
+    namespace upvar pdet follower_y follower_y dummy_y dummy_y bar_y bar_y \
+        riso_y riso_y gate_y gate_y source_y source_y vdd_y vdd_y
+    set sink_via 7.5
     set head_bottom [expr {$bar_y - 9.425}]
     set head_top [expr {$bar_y - 9.055}]
     set riso_head [expr {$riso_y - 1.805}]
 
-    foreach column {0 1 2 3 4 5} {
-        # both gate pads on one bar
-        pdet::rect $column m1 4.965 $pad_bottom 5.735 $pad_top
-        if {$column == 0 || $column == 5} {
-            # dummy: strips, gate and the sink dummy's gate on vss
-            pdet::rect $column m1 4.71 [expr {$strip_bottom - 0.35}] 5.99 [expr {$strip_bottom + 0.1}]
-            pdet::rect $column m1 4.8 [expr {$sink_y + 3.0}] 5.0 [expr {$strip_bottom - 0.3}]
-            pdet::rect $column m1 4.71 [expr {$strip_top - 0.05}] 4.97 $pad_top
-            continue
-        }
+    foreach column {0 5} {
+        # dummy: strips and gate on the dummy sink's gate bar, which is on vss
+        set bottom [expr {$dummy_y - 1.835}]
+        pdet::rect $column m1 4.965 [expr {$bottom - 0.85}] 5.735 [expr {$bottom + 0.1}]
+        pdet::rect $column m1 5.22 8.0 5.48 [expr {$bottom - 0.8}]
+    }
 
-        # sources to the sink's drain and on up, the riser being the branch's source node
-        pdet::rect $column m2 4.74 [expr {$source_y - 0.15}] 8.64 [expr {$source_y + 0.15}]
-        pdet::via $column via1 4.84 $source_y
-        pdet::via $column via1 5.86 $source_y
+    foreach column {1 2 3 4} {
+        # gate pad down to the gate bar on Metal2
+        pdet::via $column via1 5.35 $gate_y
+
+        # source strip (right) to the sink's drain riser, which goes on to the rppd head
+        pdet::via $column via1 5.605 $source_y
+        pdet::rect $column m2 5.455 [expr {$source_y - 0.15}] 8.64 [expr {$source_y + 0.15}]
         if {$column == 3} {
             pdet::rect $column m2 8.44 [expr {$sink_via - 0.15}] 8.64 [expr {$source_y + 0.15}]
-        } else {
-            pdet::rect $column m2 8.44 [expr {$sink_via - 0.15}] 8.64 $riso_head
-        }
 
-        # gate pads up to the gate bar on Metal2
-        pdet::via $column via1 5.1 $gate_y
-        if {$column == 3} {
-            # MBF: drain and gate on nbias, joined on Metal2 and out to the nbias riser
-            pdet::via $column via1 5.35 $vdd_y
-            pdet::rect $column m2 5.2 [expr {$vdd_y - 0.15}] 5.5 [expr {$gate_y + 0.15}]
-            pdet::rect $column m2 5.2 [expr {$vdd_y - 0.15}] 8.64 [expr {$vdd_y + 0.15}]
+            # MBF: drain and gate on nbias, out to the nbias riser
+            pdet::rect $column m2 4.4 [expr {$gate_y - 0.15}] 5.5 [expr {$gate_y + 0.15}]
+            pdet::rect $column m2 4.4 [expr {$gate_y - 0.15}] 4.6 [expr {$vdd_y + 0.15}]
+            pdet::via $column via1 5.095 $vdd_y
+            pdet::rect $column m2 4.4 [expr {$vdd_y - 0.15}] 8.64 [expr {$vdd_y + 0.15}]
             continue
         }
-        pdet::via $column via1 5.35 $vdd_y
-        pdet::via $column via2 5.35 $vdd_y
-        pdet::rect $column m2 1.45 [expr {$gate_y - 0.15}] 5.25 [expr {$gate_y + 0.15}]
-        pdet::rect $column m2 1.45 $head_bottom 1.65 [expr {$gate_y + 0.15}]
+        pdet::rect $column m2 8.44 [expr {$sink_via - 0.15}] 8.64 $riso_head
+
+        # drain strip (left) to the vdd bus
+        pdet::via $column via1 5.095 $vdd_y
+        pdet::via $column via2 5.095 $vdd_y
+
+        # gate bar to the riser at the column's edge and down to the rhigh bar's lower head
+        pdet::rect $column m2 1.45 [expr {$gate_y - 0.15}] 5.5 [expr {$gate_y + 0.15}]
         pdet::rect $column m2 0.57 $head_bottom 1.65 $head_top
     }
+
+    # gate risers, up to where the jumper from the coupling capacitor lands
+    foreach column {1 4} {
+        pdet::rect $column m2 1.45 $head_bottom 1.65 10.9
+    }
+    pdet::rect 2 m2 1.45 $head_bottom 1.65 11.8
 
     # vdd bus over the follower drains, on to the pin and the enable devices
     rect m3 [pdet::x 0 3.0] [expr {$vdd_y - 0.25}] [pdet::x 5 4.0] [expr {$vdd_y + 0.25}]
 }
 
-# MIM plates: CF of a branch joins its two plates on TopMetal1 and drops to the source riser,
-# the port capacitors and CB drop beside them; bottom plates on vss reach the ring
+# MIM plates: CF of a branch joins its plates on TopMetal1 and drops to the source riser, the
+# coupling capacitors and CB drop beside them; bottom plates on vss reach the ring
 proc draw_pdet_plates {} {
     namespace upvar pdet width width height height ring ring row_y row_y
     lassign $row_y lower upper
 
-    # CF: one TopMetal1 strip over both plates, dropping onto the source riser
-    foreach column {1 2 4} {
-        pdet::drop $column {6.9 9.0 8.6 13.0} {7.15 10.45 8.64 11.55} {7.4 10.65 8.1 11.35}
+    # CF: ref's strip joins both rows and drops onto the source riser; in and out have their
+    # plates side by side in the upper row and drop from the inner one
+    pdet::drop 2 {6.9 9.0 8.6 13.0} {7.15 10.45 8.64 11.55} {7.4 10.65 8.1 11.35}
+    foreach column {1 4} {
+        pdet::drop $column {6.9 10.3 8.6 13.0} {7.15 10.45 8.64 11.55} {7.4 10.65 8.1 11.35}
+    }
+    foreach {from to} {0 1 5 4} {
+        set a [pdet::x $from 8.4]
+        set b [pdet::x $to 1.2]
+        rect m6 [expr {min($a, $b)}] [expr {$upper - 3.7}] [expr {max($a, $b)}] [expr {$upper + 3.7}]
     }
 
-    # port and replica capacitors: upper plate down into the channel; CB up from the lower row
-    pdet::drop 0 {6.9 10.75 8.6 13.0} {7.15 11.0 8.35 11.8} {7.4 11.05 8.1 11.75}
-    pdet::drop 5 {6.9 10.75 8.6 13.0} {7.15 11.0 8.35 11.8} {7.4 11.05 8.1 11.75}
+    # port capacitors up from the lower row, the replica's down from the upper row, CB up
+    pdet::drop 0 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
+    pdet::drop 5 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
     pdet::drop 3 {1.0 10.75 2.7 13.0} {1.25 11.0 2.45 11.8} {1.5 11.05 2.2 11.75}
     pdet::drop 3 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
 
     # gate jumpers on Metal3 from each coupling capacitor to its branch's gate riser
-    foreach {from to} {0 1 3 2 5 4} {
-        set a [pdet::x $from 7.75]
-        if {$from == 3} {
-            set a [pdet::x $from 1.85]
-        }
+    foreach {from to y} {0 1 10.5 5 4 10.5 3 2 11.4} {
+        set a [pdet::x $from [expr {$from == 3 ? 1.85 : 7.9}]]
         set b [pdet::x $to 1.55]
-        rect m3 [expr {min($a, $b)}] 11.0 [expr {max($a, $b)}] 11.8
-        pdet::via $to via2 1.55 11.4
+        rect m3 [expr {min($a, $b)}] [expr {$y - 0.4}] [expr {max($a, $b)}] [expr {$y + 0.4}]
+        pdet::via $to via2 1.55 $y
     }
 
     # CB's island on the nbias riser of the bias column, up to the nbias bus
     pdet::rect 3 m2 8.44 10.11 8.64 20.45
 
-    # vss plates down to the ring: the upper row over the top side, the lower row the bottom
+    # vss plates down to the ring: the upper row over the top side, the lower row the bottom;
+    # the stacks keep clear of the pin risers
     set top_edge [expr {$height - $ring}]
-    foreach column {1 2 3 4} {
+    foreach column {0 1 2 3 4 5} {
         pdet::rect $column m5 0.2 [expr {$upper + 4.6}] 9.4 [expr {$height - 0.2}]
-        pdet::stack $column 1 5 2.0 [expr {$top_edge + 0.05}] 5.0 [expr {$height - 0.25}]
+        set x0 [expr {$column == 0 ? 4.0 : ($column == 5 ? 6.0 : 2.0)}]
+        pdet::stack $column 1 5 $x0 [expr {$top_edge + 0.05}] [expr {$x0 + 2.8}] [expr {$height - 0.25}]
+        if {$column != 2 && $column != 3} {
+            continue
+        }
         pdet::rect $column m5 0.2 0.2 9.4 [expr {$lower - 4.6}]
         pdet::stack $column 1 5 2.0 0.25 5.0 [expr {$ring - 0.05}]
     }
 }
 
-# rhigh bars: RG heads on the nbias bus, RB1 and RB2 in series through the nmid bus
+# rhigh bars: RG heads on the nbias bus along the top; RB1 and RB2 in series through the nmid
+# bus, which runs along the bottom below the heads
 proc draw_pdet_bias {} {
     namespace upvar pdet bar_y bar_y
     set head_low [expr {$bar_y - 9.24}]
     set head_high [expr {$bar_y + 9.24}]
 
-    # nbias bus along the top, from RG of in to RG of out
     rect m3 [pdet::x 0 3.0] [expr {$head_high - 0.25}] [pdet::x 4 0.4] [expr {$head_high + 0.25}]
     foreach column {1 2 3 4} {
         pdet::via $column via2 0.75 $head_high
     }
     pdet::via 3 via2 8.54 $head_high
 
-    # nmid bus along the bottom between the lower heads of RB1 and RB2
-    rect m3 [pdet::x 0 0.45] [expr {$head_low - 0.25}] [pdet::x 3 1.05] [expr {$head_low + 0.25}]
-    pdet::via 0 via2 0.75 $head_low
-    pdet::via 3 via2 0.75 $head_low
+    # nmid: RB1's lower head in column 0 to RB2's in column 3
+    set bus_low 1.25
+    set bus_high 1.52
+    rect m3 [pdet::x 0 0.55] $bus_low [pdet::x 3 0.95] $bus_high
+    foreach column {0 3} {
+        pdet::via $column via2 0.75 $head_low
+        pdet::rect $column m3 0.6 $bus_low 0.9 $head_low
+    }
 }
 
 # den inverter, RB1's switch and nbias's pull-down in one row above column 0's dummy follower,
@@ -285,12 +341,14 @@ proc draw_pdet_enable {small_n small_p} {
     rect nsc 7.15 14.5 8.95 14.8
     rect m1 7.0 14.35 9.1 14.95
 
-    # vss: NMOS sources down to the dummy follower's gate bar
+    # vss: NMOS sources down to the ring through a Metal1 strip at the column's right side
     foreach x {3.4 4.8} {
         rect m1 [expr {$x + 0.125}] 14.3 [expr {$x + 0.385}] [expr {$y - 0.2}]
     }
-    rect m1 3.5 14.3 6.5 14.6
-    rect m1 6.2 13.4 6.5 14.6
+    rect m1 3.5 14.3 6.3 14.6
+    rect m1 6.0 13.7 6.3 14.6
+    rect m1 6.0 13.7 6.85 14.0
+    rect m1 6.165 13.2 6.425 14.0
 
     # vdd: PMOS sources and the tap, down to the vdd bus
     foreach x {6.9 8.3} {
@@ -341,22 +399,22 @@ proc draw_pdet_enable {small_n small_p} {
 
 # pins in the schematic's order: name layer x0 y0 x1 y1
 proc pdet_pins {} {
-    namespace upvar pdet width width height height ring ring riso_x riso_x row_y row_y
-    set upper [lindex $row_y 1]
+    namespace upvar pdet width width height height ring ring row_y row_y
+    lassign $row_y lower upper
     set top [expr {$height - 1.0}]
 
     # the port capacitors' bottom plates out to the side edges
-    rect m5 0 [expr {$upper - 4.6}] 1.5 [expr {$upper + 4.6}]
-    rect m5 [expr {$width - 1.5}] [expr {$upper - 4.6}] $width [expr {$upper + 4.6}]
+    rect m5 0 [expr {$lower - 1.0}] 1.5 [expr {$lower + 1.0}]
+    rect m5 [expr {$width - 1.5}] [expr {$lower - 1.0}] $width [expr {$lower + 1.0}]
 
     # vdet risers from the rppd heads, vdd riser from the bus
     foreach column {1 2 4} {
-        pdet::rect $column m2 8.39 [expr {[lindex $row_y 1] + 1.8}] 8.69 $height
+        pdet::rect $column m2 8.39 [expr {$upper + 1.8}] 8.69 $height
     }
     rect m3 [pdet::x 5 4.5] 12.15 [pdet::x 5 3.5] $height
 
-    set pins [list rfin m5 0 [expr {$upper - 2.0}] 1.0 [expr {$upper + 2.0}] \
-                  rfout m5 [expr {$width - 1.0}] [expr {$upper - 2.0}] $width [expr {$upper + 2.0}] \
+    set pins [list rfin m5 0 [expr {$lower - 1.0}] 1.0 [expr {$lower + 1.0}] \
+                  rfout m5 [expr {$width - 1.0}] [expr {$lower - 1.0}] $width [expr {$lower + 1.0}] \
                   den m2 3.25 $top 3.55 $height]
     foreach name {vdet_in vdet_out vdet_ref} column {1 4 2} {
         set a [pdet::x $column 8.39]
