@@ -2,9 +2,7 @@
 
 The four sign-off corners pair slow transistors with worst-case passives and fast ones with
 best-case passives. The specification also asks for each block's shortest bench at the crossings
-that the ranges allow, once, before the corners count as closed. These runs are that record. No
-block stopped working and no row was missed, so no crossing became a corner of the project's own
-configuration.
+that the ranges allow, once, before the corners count as closed. These runs are that record.
 
 | crossing | process | supply | temperature | res, cap |
 |---|---|---|---|---|
@@ -17,46 +15,57 @@ configuration.
 Slow and cold with worst-case passives is the sign-off corner ss_cold, so it is not repeated here.
 The crossings are defined in benches/crossings.toml, and `make crossings` runs every one of them as
 
-    signoff sim benches/crossings.toml BENCH --corner CROSSING [--samples 0]
+    signoff sim benches/crossings.toml BENCH --corner CROSSING -j 2
 
-with `--samples 0` on every bench but the DAC's, which runs its 30 mismatch samples. They ran on
-the schematic with the estimated wire loads of the first cut (the netlists of the commit that
-widened the bank), before the core was drawn. The bank's own crossings are in its design note.
+on Magic's extraction of the drawn cells, with the mismatch samples of every row that has them
+(30 for the DAC, 10 for the filter's loss and S11). The runs below were made on 2026-12-23 on the
+core with the detector pair and the bias DAC's 6-finger replica, before the bank's off-state
+divider and M1's drain resistor of the RF input rating design note were drawn. The first record,
+on the schematic of the first cut and without samples, missed the trim's shortage of DAC codes at
+the slow-transistor, best-case-passive crossing (design failures note). That crossing now has a
+configuration of its own, signoff/antq_crossing.toml, which CI runs.
+
+No row was missed at any crossing.
 
 ## DAC (dac deck, 30 mismatch samples)
 
 | crossing | worst DNL (LSB) | DAC current at code 31 (uA) | cell current at code 31 (mA) | mirror headroom (V) |
 |---|---|---|---|---|
-| ff_hot_low | 0.048 | 83.4 to 89.5 | 0.351 to 0.417 | 0.676 to 0.688 |
-| ss_bcs_cold | 0.066 | 54.6 to 61.3 | 0.198 to 0.250 | 0.525 to 0.537 |
-| ss_bcs_hot | 0.052 | 78.7 to 84.4 | 0.294 to 0.356 | 0.567 to 0.580 |
-| ff_wcs_cold | 0.064 | 63.2 to 70.8 | 0.291 to 0.357 | 0.866 to 0.878 |
-| ff_wcs_hot | 0.048 | 88.0 to 94.4 | 0.414 to 0.489 | 0.912 to 0.924 |
+| ff_hot_low | 0.073 | 84.0 to 88.8 | 0.443 to 0.518 | 0.659 to 0.670 |
+| ss_bcs_cold | 0.100 | 55.4 to 60.4 | 0.252 to 0.314 | 0.512 to 0.524 |
+| ss_bcs_hot | 0.079 | 79.2 to 83.7 | 0.375 to 0.444 | 0.552 to 0.563 |
+| ff_wcs_cold | 0.094 | 64.1 to 69.8 | 0.365 to 0.441 | 0.852 to 0.864 |
+| ff_wcs_hot | 0.071 | 88.7 to 93.6 | 0.519 to 0.603 | 0.895 to 0.907 |
+
+The cell current at code 31 stays under its budget of 0.8 mA at every crossing, the highest being
+fast transistors at 85 C and 1.32 V.
 
 ## Each resonator alone (stability bench)
 
 The bench trims the whole filter, then drives each resonator alone at trim code + 2 and steps the
 supply from the operating point to the far end of its range and back.
 
-| crossing | codes fc / bc | bc tested | least Re(Zin) (ohm) at | gm over bound (schematic) | ringing (mV) | gate settled |
+| crossing | codes fc / bc | bc tested | least Re(Zin) (ohm) at | gm over bound (schematic) | ringing (mV, limit 1) | gate settled |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 12 / 19 | 21 | 1.22 at 10 GHz | 0.41 | 2.9e-8 | 100 % |
-| ss_bcs_cold | 12 / 22 | 24 | 1.13 at 10 GHz | 0.35 | 2.2e-8 | 100 % |
-| ss_bcs_hot | 12 / 22 | 24 | 1.26 at 10 GHz | 0.39 | 3.3e-8 | 100 % |
-| ff_wcs_cold | 5 / 8 | 10 | 0.81 at 10 GHz | 0.23 | 5.5e-8 | 100 % |
-| ff_wcs_hot | 5 / 8 | 10 | 0.90 at 10 GHz | 0.25 | 4.4e-8 | 100 % |
+| ff_hot_low | 11 / 14 | 16 | 1.23 at 10 GHz | 0.41 | 2.3e-8 | 100 % |
+| ss_bcs_cold | 11 / 16 | 18 | 1.14 at 10 GHz | 0.35 | 1.8e-8 | 100 % |
+| ss_bcs_hot | 11 / 16 | 18 | 1.27 at 10 GHz | 0.39 | 2.7e-8 | 100 % |
+| ff_wcs_cold | 4 / 8 | 10 | 0.79 at 10 GHz | 0.27 | 6.4e-8 | 100 % |
+| ff_wcs_hot | 4 / 8 | 10 | 0.87 at 10 GHz | 0.30 | 5.4e-8 | 100 % |
 
-## The J-inverter inside the whole filter (filter bench)
+## The whole filter (filter bench, 10 mismatch samples)
 
-| crossing | codes fc / bc | midpoint (MHz) | 3-dB BW (MHz) | loss (dB) | worst S11 (dB) | span (MHz) | NF (dB) | rejection at 1.5 GHz (dB) |
-|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 12 / 19 | 2437.9 | 748 | 2.41 | -15.7 | 350.9 | 4.76 | 28.7 |
-| ss_bcs_cold | 12 / 22 | 2442.9 | 753 | 2.48 | -15.8 | 351.7 | 4.49 | 28.7 |
-| ss_bcs_hot | 12 / 22 | 2439.0 | 749 | 2.41 | -15.7 | 349.0 | 4.74 | 28.7 |
-| ff_wcs_cold | 5 / 8 | 2447.1 | 934 | 2.30 | -13.4 | 391.4 | 3.49 | 23.3 |
-| ff_wcs_hot | 5 / 8 | 2444.0 | 930 | 2.28 | -13.3 | 389.5 | 3.63 | 23.3 |
+| crossing | codes fc / bc | bc over samples | midpoint (MHz) | 3-dB BW (MHz) | loss (dB), worst sample | worst S11 (dB) | span (MHz) | NF (dB) | rejection at 1.5 GHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 11 / 14 | 13 to 17 | 2445.8 | 764 | 2.43, 2.44 | -16.6 | 319.4 | 5.31 | 28.6 |
+| ss_bcs_cold | 11 / 16 | 15 to 19 | 2450.8 | 769 | 2.50, 2.51 | -16.6 | 319.9 | 4.05 | 28.6 |
+| ss_bcs_hot | 11 / 16 | 15 to 19 | 2446.6 | 765 | 2.44, 2.45 | -16.6 | 317.5 | 5.29 | 28.6 |
+| ff_wcs_cold | 4 / 8 | 7 to 9 | 2449.9 | 943 | 2.18, 2.22 | -14.3 | 356.7 | 3.35 | 23.4 |
+| ff_wcs_hot | 4 / 8 | 7 to 9 | 2445.9 | 938 | 2.15, 2.18 | -14.2 | 354.7 | 4.41 | 23.4 |
 
-The passives set the code more than the transistors do. With best-case MIMs the bank needs code
-12 whatever the transistors, and with worst-case MIMs code 5. The widest band and the lowest
-rejection come with worst-case passives and fast transistors, where the low bias code (8) leaves
-the resonators with the least Q enhancement. Every figure keeps a wide margin to its row.
+The passives set the frequency code more than the transistors do: with best-case MIMs the bank
+needs code 11 whatever the transistors, and with worst-case MIMs code 4. Slow transistors with
+best-case passives need the most bias current, and the DAC now holds them at code 16 (19 at most
+over the samples), inside the limits of 20 nominal and 27 for every sample. The widest band and the
+lowest rejection come with worst-case passives and fast transistors, where the low bias code
+leaves the resonators with the least Q enhancement.
