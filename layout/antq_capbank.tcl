@@ -57,8 +57,8 @@ proc draw_antq_capbank {} {
     set bar_vias {99.75 100.75 103.3 107.2}
     set riser_bottom 92.7
 
-    # bit lines: off<b> on Metal1 under the straps, on<b> on Metal3 below the RG heads
-    set off_y {2.25 3.05 3.85 4.65}
+    # bit lines: mid<b> on Metal1 under the straps, on<b> on Metal3 below the RG heads
+    set mid_y {2.25 3.05 3.85 4.65}
     set on_y {53.5 54.4 55.3 56.2}
     set bus_left 1.25
     set bus_right [expr {$width - 1.25}]
@@ -66,6 +66,15 @@ proc draw_antq_capbank {} {
     # bit drivers, one inverter in each tile below the RGs
     set nmos_y 7.0
     set pmos_y 8.5
+
+    # Divider of each bit above its two drivers: RL in the OFF tile, RU in the ON tile,
+    # each two bars in series in the free switch columns. off<b> reaches them on a
+    # Metal3 link, and mid<b> on the Metal1 line that feeds the RP bottom heads.
+    set link_y 11.3
+    set divider_bottom 12.3
+    set ru_length 26
+    set rl_length 39
+    set drop 1.6
 
     # vss sheet on Metal5 and TopMetal1, res plane on TopMetal2. The sheet is cut into
     # three strips because the kit asks for slits in any metal wider than 30 um (Slt.c).
@@ -103,6 +112,8 @@ proc draw_antq_capbank {} {
                          topc 0 botc 1 conn_gates 1 {*}$plain]
     set rg_cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l 40 bar 0 guard 0]
     set rp_cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l 100 bar 0 guard 0]
+    set ru_cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $ru_length bar 0 guard 0]
+    set rl_cell [magic::gencell_makecell sg13g2::rhigh w 0.5 l $rl_length bar 0 guard 0]
     set nmos_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 \
                        topc 1 botc 0 {*}$plain]
     set pmos_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 \
@@ -132,9 +143,9 @@ proc draw_antq_capbank {} {
     }
 
     # bit lines
-    foreach y $off_y bit {0 1 2 3} {
+    foreach y $mid_y bit {0 1 2 3} {
         rect m1 $bus_left [expr {$y - 0.15}] $bus_right [expr {$y + 0.15}]
-        apply $tag off$bit m1 $bus_right $y
+        apply $tag mid$bit m1 $bus_right $y
     }
     foreach y $on_y bit {0 1 2 3} {
         rect m3 $bus_left [expr {$y - 0.2}] $bus_right [expr {$y + 0.2}]
@@ -229,13 +240,13 @@ proc draw_antq_capbank {} {
             rect m1 [expr {$x - 0.13}] [expr {$rg_y + 20.3}] [expr {$x + 0.13}] [expr {$switch_y - 4.1}]
             apply $tag g$unit m1 $x [expr {$switch_y - 4.2}]
 
-            # on<b> to the RG bottom head, off<b> to the RP bottom head
+            # on<b> to the RG bottom head, mid<b> to the RP bottom head
             set on [lindex $on_y $bit]
             rect m2 [expr {$x - 0.15}] [expr {$on - 0.15}] [expr {$x + 0.15}] [expr {$rg_y - 20.055}]
             via via2 $x $on
-            set off [lindex $off_y $bit]
-            rect m2 [expr {$rp - 0.15}] [expr {$rp_y - 50.425}] [expr {$rp + 0.15}] [expr {$off + 0.15}]
-            via via1 $rp $off
+            set mid [lindex $mid_y $bit]
+            rect m2 [expr {$rp - 0.15}] [expr {$rp_y - 50.425}] [expr {$rp + 0.15}] [expr {$mid + 0.15}]
+            via via1 $rp $mid
         }
 
         # bit driver: even tiles make off<b> from f<b>, odd tiles on<b> from off<b>
@@ -275,20 +286,57 @@ proc draw_antq_capbank {} {
         via via1 $x_out [expr {$pmos_y + 0.1}] 0.1 0.15
         rect m2 [expr {$x_out - 0.1}] [expr {$nmos_y - 0.27}] [expr {$x_out + 0.1}] [expr {$pmos_y + 0.45}]
 
-        set off [lindex $off_y $bit]
         if {$kind eq "OFF"} {
-            # f<b> up from the bottom edge, off<b> down to its line
+            # f<b> up from the bottom edge, off<b> up to its link
             rect m2 [expr {$x + 0.155}] 0 [expr {$x + 0.355}] $y_in
-            rect m2 [expr {$x_out - 0.1}] $off [expr {$x_out + 0.1}] [expr {$nmos_y - 0.27}]
-            via via1 $x_out $off
+            rect m2 [expr {$x_out - 0.1}] [expr {$pmos_y + 0.45}] [expr {$x_out + 0.1}] $link_y
+            via via2 $x_out $link_y
             set input($bit) [expr {$x + 0.255}]
         } else {
-            # off<b> up from its line, on<b> up to its line
+            # off<b> down from its link, on<b> up to its line
             set on [lindex $on_y $bit]
-            rect m2 [expr {$x + 0.155}] $off [expr {$x + 0.355}] $y_in
-            via via1 [expr {$x + 0.255}] $off
+            rect m2 [expr {$x + 0.155}] $y_in [expr {$x + 0.355}] $link_y
+            via via2 [expr {$x + 0.255}] $link_y
+            rect m3 [expr {$x_out - $tile_pitch - 0.15}] [expr {$link_y - 0.15}] \
+                [expr {$x + 0.405}] [expr {$link_y + 0.15}]
+            apply $tag off$bit m3 [expr {$x - $middle}] $link_y
             rect m2 [expr {$x_out - 0.1}] [expr {$pmos_y + 0.45}] [expr {$x_out + 0.1}] $on
             via via2 $x_out $on
+        }
+
+        # divider bars, joined at their top heads on Metal1, each head's Metal2 pad grown to
+        # the minimum area
+        set length [expr {$kind eq "OFF" ? $rl_length : $ru_length}]
+        set cell [expr {$kind eq "OFF" ? $rl_cell : $ru_cell}]
+        set name [expr {$kind eq "OFF" ? "RL" : "RU"}]
+        set centre [expr {$divider_bottom + $length / 2.0 + 0.43}]
+        set head [expr {$length / 2.0}]
+        set bar_a [expr {$x + $switch_a - $middle}]
+        set bar_b [expr {$x + $switch_b - $middle}]
+        place $cell ${name}${bit}_0 $bar_a $centre
+        place $cell ${name}${bit}_1 $bar_b $centre
+        rect m1 [expr {$bar_a - 0.23}] [expr {$centre + $head + 0.095}] \
+            [expr {$bar_b + 0.23}] [expr {$centre + $head + 0.385}]
+        foreach bar [list $bar_a $bar_b] {
+            rect m2 [expr {$bar - 0.18}] [expr {$centre + $head - 0.05}] [expr {$bar + 0.18}] [expr {$centre + $head + 0.425}]
+        }
+
+        # bottom heads: RU from off<b> on the link; RL and RU onto mid<b>, RL to vss
+        set pad_bottom [expr {$centre - $head - 0.425}]
+        set pad_top [expr {$centre - $head - 0.055}]
+        set mid [lindex $mid_y $bit]
+        if {$kind eq "OFF"} {
+            set ends [list $bar_a -$drop $mid via1 $bar_b $drop 1.5 via2]
+        } else {
+            rect m2 [expr {$bar_a - 0.18}] [expr {$link_y - 0.15}] [expr {$bar_a + 0.18}] $pad_top
+            via via2 $bar_a $link_y
+            set ends [list $bar_b $drop $mid via1]
+        }
+        foreach {column offset target cut} $ends {
+            set down [expr {$x + $offset}]
+            rect m2 [expr {min($column, $down) - 0.18}] $pad_bottom [expr {max($column, $down) + 0.18}] $pad_top
+            rect m2 [expr {$down - 0.1}] [expr {$target - 0.15}] [expr {$down + 0.1}] $pad_top
+            via $cut $down $target
         }
     }
 

@@ -20,9 +20,12 @@ diffusion} 880 60 0 0 0.2 0.2 {}
 T {RG: 130 kohm gate feed lets the
 gate float at RF, so the driver
 adds no loss} 430 140 0 0 0.2 0.2 {}
-T {RP: 324 kohm pull-up from off,
+T {RP: 324 kohm pull-up from mid,
 off Q near 60, adds about 5 fF
 on the drain} 340 -50 0 0 0.2 0.2 {}
+T {RU, RL: mid sits at 0.6 of off, so an
+off drain keeps RF headroom to 1.6 V;
+3 to 5 uA a bit while off, 0.1 us} 380 -200 0 0 0.2 0.2 {}
 N 2760 -260 3760 -260 {}
 N 3760 240 3770 240 {}
 N -160 -260 -160 -50 {}
@@ -58,7 +61,9 @@ N 200 100 280 100 {}
 N 760 -260 760 -130 {}
 N 760 -70 760 0 {}
 N 760 0 760 70 {}
-N 200 -60 600 -60 {}
+N 200 -60 380 -60 {}
+N 500 -60 520 -60 {}
+N 520 -60 600 -60 {}
 N 600 0 760 0 {}
 N 320 100 530 100 {}
 N 590 100 720 100 {}
@@ -97,7 +102,9 @@ N 1200 100 1280 100 {}
 N 1760 -260 1760 -130 {}
 N 1760 -70 1760 0 {}
 N 1760 0 1760 70 {bus=true}
-N 1200 -60 1600 -60 {}
+N 1200 -60 1380 -60 {}
+N 1500 -60 1520 -60 {}
+N 1520 -60 1600 -60 {}
 N 1600 0 1760 0 {bus=true}
 N 1320 100 1530 100 {}
 N 1590 100 1720 100 {bus=true}
@@ -136,7 +143,9 @@ N 2200 100 2280 100 {}
 N 2760 -260 2760 -130 {}
 N 2760 -70 2760 0 {}
 N 2760 0 2760 70 {bus=true}
-N 2200 -60 2600 -60 {}
+N 2200 -60 2380 -60 {}
+N 2500 -60 2520 -60 {}
+N 2520 -60 2600 -60 {}
 N 2600 0 2760 0 {bus=true}
 N 2320 100 2530 100 {}
 N 2590 100 2720 100 {bus=true}
@@ -175,7 +184,9 @@ N 3200 100 3280 100 {}
 N 3760 -260 3760 -130 {}
 N 3760 -70 3760 0 {}
 N 3760 0 3760 70 {bus=true}
-N 3200 -60 3600 -60 {}
+N 3200 -60 3380 -60 {}
+N 3500 -60 3520 -60 {}
+N 3520 -60 3600 -60 {}
 N 3600 0 3760 0 {bus=true}
 N 3320 100 3530 100 {}
 N 3590 100 3720 100 {bus=true}
@@ -324,3 +335,27 @@ C {iopin.sym} 2000 -60 0 1 {name=p28 lab=f2}
 C {iopin.sym} 3000 -60 0 1 {name=p29 lab=f3}
 C {iopin.sym} -300 -180 0 1 {name=p30 lab=vdd}
 C {iopin.sym} -300 240 0 1 {name=p31 lab=vss}
+C {sg13g2_pr/rhigh.sym} 410 -60 3 0 {name=RU0_0 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 470 -60 3 0 {name=RU0_1 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 520 -30 0 0 {name=RL0_0 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 520 30 0 0 {name=RL0_1 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 60 0 0 {name=pd0 lab=vss}
+C {lab_wire.sym} 570 -60 0 0 {name=pm0 lab=mid0}
+C {sg13g2_pr/rhigh.sym} 1410 -60 3 0 {name=RU1_0 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1470 -60 3 0 {name=RU1_1 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1520 -30 0 0 {name=RL1_0 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1520 30 0 0 {name=RL1_1 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 60 0 0 {name=pd1 lab=vss}
+C {lab_wire.sym} 1570 -60 0 0 {name=pm1 lab=mid1}
+C {sg13g2_pr/rhigh.sym} 2410 -60 3 0 {name=RU2_0 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2470 -60 3 0 {name=RU2_1 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2520 -30 0 0 {name=RL2_0 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2520 30 0 0 {name=RL2_1 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 60 0 0 {name=pd2 lab=vss}
+C {lab_wire.sym} 2570 -60 0 0 {name=pm2 lab=mid2}
+C {sg13g2_pr/rhigh.sym} 3410 -60 3 0 {name=RU3_0 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3470 -60 3 0 {name=RU3_1 w=0.5u l=26u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3520 -30 0 0 {name=RL3_0 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3520 30 0 0 {name=RL3_1 w=0.5u l=39u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 60 0 0 {name=pd3 lab=vss}
+C {lab_wire.sym} 3570 -60 0 0 {name=pm3 lab=mid3}
