@@ -23,6 +23,15 @@ proc draw_antq_qcell {} {
     set r1_y 37.0
     set r2_x 52.0
     set r2_y 44.0
+    set r3_x 51.5
+    set r3_y 8.0
+
+    # MC under C2: 14 fingers of 18 um at L = 2 um, its substrate tie below it (LU.b, 20 um)
+    set mc_y 15.0
+    set mc_fingers 14
+    set mc_pitch 2.38
+    set mc_first -16.66
+    set tie_bottom 4.0
 
     # transistor strips: S/D strip k at -6.12 + k pitch, tap on the even ones
     set fingers 24
@@ -43,7 +52,7 @@ proc draw_antq_qcell {} {
     set tap_bottom 37.5
     set bias_x 44.0
     set c2_vss_left 5.0
-    set c2_vdd_left 20.0
+    set c2_drain_left 20.0
     set c2_feed 10.0
 
     start antq_qcell
@@ -57,6 +66,9 @@ proc draw_antq_qcell {} {
     place $transistor M1 $fet_x $fet_y
     place [magic::gencell_makecell sg13g2::rhigh w 0.5 l 15 bar 0 guard 0] R1 $r1_x $r1_y
     place [magic::gencell_makecell sg13g2::rppd w 1 l 1.1 bar 0 guard 0] R2 $r2_x $r2_y
+    place [magic::gencell_makecell sg13g2::rppd w 2 l 0.66 bar 0 guard 0] R3 $r3_x $r3_y
+    place [magic::gencell_makecell sg13g2::sg13_lv_nmos w 18 l 2 nf $mc_fingers \
+               topc 1 botc 0 viadrn 0 viagate 0 viasrc 0] MC $c2_x $mc_y
 
     # substrate ring
     set right [expr {$width - $ring}]
@@ -93,14 +105,41 @@ proc draw_antq_qcell {} {
     }
     rect m1 [expr {$fet_x - 6.25}] [expr {$fet_y - 1.9}] [expr {$tap_left + 0.1}] [expr {$fet_y - 1.4}]
 
-    # vdd: the 12 inner strips on M2, down to an M2 bar and an M3 run to the strap
+    # drain: the 12 inner strips on M2, down to an M2 bar and an M3 run to R3's top head
     for {set k 1} {$k < $fingers} {incr k 2} {
         set x [expr {$fet_x - 6.12 + $k * $pitch}]
         rect m2 [expr {$x - 0.1}] [expr {$fet_y - 2.2}] [expr {$x + 0.1}] [expr {$fet_y - 1.0}]
     }
     rect m2 [expr {$fet_x - 5.71}] [expr {$fet_y - 3.0}] [expr {$fet_x + 5.71}] [expr {$fet_y - 2.2}]
     stack 2 3 [expr {$fet_x - 2.0}] [expr {$fet_y - 3.0}] [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
-    rect m3 [expr {$fet_x - 2.0}] $vdd_bottom [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
+    set r3_top [expr {$r3_y + 0.385}]
+    rect m3 [expr {$fet_x - 2.0}] $r3_top [expr {$fet_x + 1.0}] [expr {$fet_y - 2.2}]
+
+    # R3: bottom head on the vdd strap, top head up to the drain run
+    rect m2 [expr {$r3_x - 0.93}] [expr {$vdd_top - 0.5}] [expr {$r3_x + 0.93}] [expr {$r3_y - 0.385}]
+    stack 2 3 [expr {$r3_x - 0.93}] $r3_top [expr {$r3_x + 0.93}] [expr {$r3_y + 0.755}]
+
+    # MC: every source and drain strip down through its tie to the vss strap
+    set mc_bottom [expr {$mc_y - 9.025}]
+    for {set k 0} {$k <= $mc_fingers} {incr k} {
+        set x [expr {$c2_x + $mc_first + $k * $mc_pitch}]
+        rect m1 [expr {$x - 0.13}] [expr {$vss_top - 0.5}] [expr {$x + 0.13}] $mc_bottom
+    }
+    set tie_left [expr {$c2_x - 16.81}]
+    set tie_right [expr {$c2_x + 16.81}]
+    rect m1 $tie_left [expr {$tie_bottom - 0.1}] $tie_right [expr {$tie_bottom + 0.9}]
+    rect psd $tie_left $tie_bottom $tie_right [expr {$tie_bottom + 0.8}]
+    rect psc [expr {$tie_left + 0.15}] [expr {$tie_bottom + 0.15}] \
+        [expr {$tie_right - 0.15}] [expr {$tie_bottom + 0.65}]
+
+    # MC gate: a bar over its top poly contacts, on M2 over to the drain run
+    set gate_bottom [expr {$mc_y + 9.045}]
+    set gate_top [expr {$mc_y + 9.5}]
+    rect m1 [expr {$c2_x - 16.5}] $gate_bottom [expr {$c2_x + 16.5}] $gate_top
+    set x [expr {$c2_x + 16.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$gate_bottom + 0.05}] [expr {$x + 0.1}] [expr {$gate_top - 0.05}]
+    rect m2 [expr {$x - 0.25}] $gate_bottom [expr {$fet_x + 1.0}] $gate_top
+    stack 2 3 [expr {$fet_x - 2.0}] $gate_bottom [expr {$fet_x + 1.0}] $gate_top
 
     # substrate tie beside the transistor (LU.b), strapped to the ring
     rect m1 [expr {$fet_x + 3.4}] [expr {$fet_y + 2.3}] $width [expr {$fet_y + 3.3}]
@@ -132,11 +171,13 @@ proc draw_antq_qcell {} {
     rect m5 $c2_vss_left 0.3 $x1 [expr {$c2_plate_bottom + 0.1}]
     stack 3 5 $c2_vss_left 0.3 $x1 [expr {$vss_top - 0.3}]
 
-    # C2 top plate (vdd): TopMetal2 bridge to a stack on the vdd strap
-    set x1 [expr {$c2_vdd_left + $c2_feed}]
-    stack 6 7 $c2_vdd_left [expr {$c2_top_plate + 0.5}] $x1 [expr {$c2_top_plate + 3.7}]
-    rect m7 $c2_vdd_left $vdd_bottom $x1 [expr {$c2_top_plate + 3.7}]
-    stack 3 7 $c2_vdd_left $vdd_bottom $x1 [expr {$vdd_top + 0.1}]
+    # C2 top plate (drain): TopMetal2 bridge over to a stack on the drain run
+    set x1 [expr {$c2_drain_left + $c2_feed}]
+    set y0 [expr {$c2_top_plate + 0.5}]
+    set y1 [expr {$c2_top_plate + 3.7}]
+    stack 6 7 $c2_drain_left $y0 $x1 $y1
+    rect m7 $c2_drain_left $y0 [expr {$fet_x + 1.0}] $y1
+    stack 3 7 [expr {$fet_x - 2.0}] $y0 [expr {$fet_x + 1.0}] $y1
 
     # res: TopMetal2 from the C1 top plate to the top edge
     stack 6 7 $res_left $res_bottom $res_right $c1_top_plate
