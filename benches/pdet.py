@@ -33,7 +33,7 @@ MATCH_DBM = -20.0
 # transient: a fixed number of steps a period, so that every tone is integrated alike
 POINTS_PER_PERIOD = 64
 RAMP = 1e-9
-RUN = 250e-9
+RUN = 300e-9
 WINDOW = 20e-9
 
 # tone step and supply current
@@ -46,7 +46,7 @@ CURRENT_RUN = 300e-9
 CURRENT_WINDOW = 50e-9
 
 # The voltmeter integrates a reading over its aperture and takes the zero in the aperture
-# before it, so flicker noise counts about 4 ln 2 times its density at 1 Hz whatever T is.
+# before it, so a flicker density K/f gives a variance of 4 ln 2 K whatever the aperture.
 APERTURE = 1e-3
 NOISE_SPAN = (0.1, 1e7)
 
