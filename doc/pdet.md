@@ -1,0 +1,175 @@
+# Detector pair (antq_pdet)
+
+antq_pdet lets a tester trim the filter from DC readings alone. In the product rfout feeds the
+radio's own LNA, so no instrument reaches it; in trim mode (den high) two matched power detectors,
+one on each port, turn the tone at rfin and at rfout into DC voltages. The frequency sweep reads
+vdet_out alone, and the loss at 2.44 GHz is the ratio of the two readings. A replica without RF
+gives vdet_ref, and every reading is taken against it. With den low the cell draws only leakage and
+its gates rest at vss, so the ports see a small linear capacitance.
+
+| port | direction | function |
+|---|---|---|
+| rfin, rfout | inout | filter ports, each coupled to its detector's gate through CC |
+| den | in | trim mode, CMOS level at vdd, high powers the pair |
+| vdet_in, vdet_out | out | readings of the input and the output detector |
+| vdet_ref | out | the replica's output, the reference of both readings |
+| vdd, vss | supply | 1.2 V +-10 % |
+
+## Circuit
+
+Each detector is an sg13_lv_nmos source follower in weak inversion. CC couples the port's tone onto
+the gate, RG holds the gate's DC level at nbias, and the source sits on a long-channel sink with CF
+to vss, which keeps the source at RF ground. The follower's current is exponential in its gate
+voltage and the sink holds the mean current constant, so a gate swing v raises the mean source
+voltage by Vt ln I0(v / (n Vt)), about v^2 / (4 n^2 Vt) for small v (the bulk is on vss). The
+threshold only sets the DC level, which the zero reading removes. RI, a small rppd, takes the
+source voltage out to the pin.
+
+```
+  rfin ──||── gin ──┬── MFIN (drain vdd)          vdet_in
+         CC         │      source sin ──┬── RI ──
+                   RG                   CF       nsink ── MSINA/MSINB ── vss
+                    │
+  nbias ────────────┴──── (RG of out and ref; CB to vss)
+  ntop ── RB1 ── RB2 ── nbias ── MBF (diode) ── nsink ── MBSA/MBSB (diode)
+```
+
+The bias stack is one follower (MBF) on one sink (MBSA, MBSB), both diode connected and fed from
+vdd through RB1 and RB2. nbias therefore sits one follower's Vgs above nsink, and every branch's
+source settles close to nsink, which leaves each sink at Vds = Vgs and in saturation. The branch
+sinks are 0.8 times the stack's, so at tt and 1.2 V each branch carries about 2.2 uA and the stack
+2.7 uA, 9.2 uA in all. den drives a local inverter: with den low, MPE cuts RB's feed and MNB pulls nbias to
+vss, every gate follows through its RG, and nsink falls through MBS.
+
+The replica is the same branch with CC to vss. CB decouples nbias, because the three RGs meet there:
+without it a tone at one port reached the other detector's gate and moved its reading.
+
+| device | size | value at tt | reason |
+|---|---|---|---|
+| CC | cap_cmim 8 x 8 um | 96 fF | against about 13 fF at the gate it passes 0.88 of the port's swing, while the port sees 14 fF |
+| RG | rhigh 0.5 x 18 um | about 50 kohm | high-pass corner near 30 MHz, so the reading is flat over the band; its white noise is far below MF's flicker noise |
+| MF, MBF | 8 um, L 0.13 um, one finger | 2.2 uA | weak inversion for a threshold-free law; the widest gate that 15 fF of port loading allows, since MF's flicker noise sets the reading noise; one finger, because two fingers with unlike thresholds split the current and moved the gain |
+| MSA, MSB | 2 x 6 um each, in series | | a 2 x 12 um sink deep in strong inversion, so its threshold spread moves the branch current little; the reading moves about 0.5 % for 1 % of branch current |
+| MBSA, MBSB | 2.5 x 6 um each, in series | | 1.25 times a branch sink |
+| CF | two cap_cmim 8 x 8 um | 192 fF | holds the source at RF ground; the 2f current into CF sets the tilt from 1.6 to 3.4 GHz |
+| RI | rppd 0.5 x 3.5 um | about 2 kohm | keeps the pin's load off CF at RF, so the voltmeter's wiring hardly changes the reading |
+| RB1, RB2 | rhigh 0.5 x 18 um each | about 100 kohm | set the stack's current |
+| CB | cap_cmim 8 x 8 um | 96 fF | nbias at RF ground |
+| MPI, MNI, MPE, MNB | minimum | | den inverter, RB's switch, nbias pull-down |
+
+## Reading the detectors
+
+A reading is vdet_out - vdet_ref (or vdet_in - vdet_ref) with the tone on, less the same with the
+tone off. It rises with the square of the port's peak voltage and compresses slightly at the top
+of the range, by 8.5 % at -15 dBm against -35 dBm (extracted, tt). The tester converts a reading into a squared port voltage with
+each detector's own law, three powers of p fitted by relative error to readings at -35, -30, -25,
+-22.5, -20 and -15 dBm of available power at 2.44 GHz, one port driven at a time. benches/pdet.py
+provides `detector_readings(corner, port, power_dbm, frequency_hz)` for those runs (one tone, a
+fresh session each, 27 C and 1.2 V at the corner's process and passives, readings against vdet_ref
+without the zero) and `tone_readings(corner, {})` for the zero; benches/pdet_measure.py has
+`fit_law`, whose `Law.power(reading)` inverts the law. The dettrim bench makes its own runs with
+them.
+
+The bench takes the tester's voltmeter as 1 pF on each vdet pin (a pad, its protection and short
+wiring) with a high input resistance behind it, integrating each reading over 1 ms with the zero in
+the 1 ms before it. RI keeps the pin's load out of the reading: in a one-off run of the bench's own
+tone function with 2 pF on each pin in place of 1 pF (extracted, tt), the -20 dBm reading at rfin
+moved by 0.02 %.
+
+## Error terms of the loss reading
+
+The loss at 2.44 GHz is read from vdet_out and vdet_in at the tester's tone of -20 dBm at rfin, with
+rfout about 2.5 dB lower. The bench prints four error terms in dB on that ratio. The sum of the four
+is held to 0.054 dB, shared as the project's own rows: law 0.004, match 0.025, loading 0.004 and
+noise 0.021 dB.
+
+| term | what the bench takes |
+|---|---|
+| law | each detector's residuals against its own fitted law, the worst spread over every pairing of an input level with an output level |
+| match | the ratio of the two detectors' gains with the same -20 dBm tone at both ports, for each of 30 mismatch samples at tt |
+| loading | a bound on the change of \|S21\| from den low to den high, from the change of each port's admittance at 2.44 GHz, with S11 anywhere within the specification's -9 dB |
+| noise | the rms error of the ratio from .noise of vdet_out - vdet_ref, vdet_in - vdet_ref and vdet_out - vdet_in, weighted by the reading's transfer 4 sin^2(pi f T) sinc^2(f T), T = 1 ms; an estimate, since ngspice has no noise in transient and the tone is off |
+
+Flicker noise of the followers dominates. With the zero taken one aperture before the reading, a
+1/f density K/f gives a variance of 4 ln 2 K whatever the aperture, so a longer aperture does not
+help; averaging several tone-on and tone-off pairs would.
+
+## Results
+
+From `signoff sim signoff/antq.toml pdet --corner CORNER` on the extracted cell (Magic, capacitance
+only), 2026-12-23. The law, flatness, step, loading and noise runs are at 27 C and 1.2 V at the
+corner's process and passives; the currents are at the corner's supply and temperature.
+
+| figure | row limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| supply current, den high | 50 uA | 9.19 uA | 5.90 uA | 3.94 uA | 14.6 uA |
+| supply current, den low | 10 nA | 1.38 nA | 1.32 nA | 0.72 nA | 1.54 nA |
+| port loading, worst port and den state | 15 fF | 14.14 fF | 14.14 fF | 14.14 fF | 14.12 fF |
+| law error | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz | 0.1 dB | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
+| tone step, within 0.01 dB | 200 ns | 119 ns | 154 ns | 154 ns | 88 ns |
+| match, nominal (the layout's own asymmetry) | | 0.0011 dB | 0.0010 dB | 0.0010 dB | 0.0011 dB |
+| match, worst of 30 samples | 0.025 dB | 0.0179 dB | | | |
+| loading error | 0.004 dB | 0.0026 dB | 0.0024 dB | 0.0024 dB | 0.0029 dB |
+| reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0163 dB | 0.0163 dB | 0.0198 dB |
+| sum with the worst sample's match | 0.054 dB | 0.039 dB | | | |
+| gain of vdet_in per squared port voltage | | 4.31 /V | 4.96 /V | 4.96 /V | 3.90 /V |
+| vdet_out reading at -22.5 dBm | | 2.38 mV | 2.73 mV | 2.73 mV | 2.16 mV |
+
+ss_hot and ss_cold share their process and passives, so every figure taken at 27 C and 1.2 V is
+the same at both. The tt column and its 30 samples come from the run with 250 ns tone runs; the
+other corners ran the bench as committed, with 300 ns runs. The bench takes about 3.5 minutes a
+corner for the nominal run and about 20 s a mismatch sample, on one thread.
+
+## Layout
+
+layout/antq_pdet.tcl draws the cell in 60 x 22 um with the kit's device generators. It stands in
+six columns of 9.6 um: a dummy column at each end, then in, ref, the bias stack and out. Each column
+holds its two sinks at the bottom, the follower above them, an rhigh bar along one side (RG, or RB in
+the end and bias columns) and RI on the other. ref and out are mirror images of the bias column and
+in, so the pair is symmetric about the centre line. The dummy columns hold a dummy sink pair and a
+4 um dummy follower with every terminal on vss; the den inverter, MPE and MNB sit in the left one.
+
+Two rows of 8 um MIMs cover the devices. CC of in and out sit in the lower row at the side edges with
+no plate beside them, because a neighbouring plate on TopMetal1 or Metal5 loads the gate or the port.
+Their bottom plates are the ports, and they run out to the side edges on Metal5. CF of each branch is
+two plates, joined on TopMetal1, and every top plate drops through a Metal5 island between the rows
+to Metal2. A substrate ring with a Metal1 to Metal3 strap along the bottom carries vss.
+
+| pin | layer | box (um) |
+|---|---|---|
+| rfin | Metal5 | 0, 4.3 to 1.0, 6.3 |
+| rfout | Metal5 | 59.0, 4.3 to 60.0, 6.3 |
+| den | Metal2 | 3.25, 21.0 to 3.55, 22.0 |
+| vdet_in | Metal2 | 19.19, 21.0 to 19.49, 22.0 |
+| vdet_out | Metal2 | 40.51, 21.0 to 40.81, 22.0 |
+| vdet_ref | Metal2 | 21.31, 21.0 to 21.61, 22.0 |
+| vdd | Metal3 | 54.3, 21.0 to 55.3, 22.0 |
+| vss | Metal3 | 24.0, 0 to 28.0, 1.0 |
+
+The cell passes the kit's KLayout DRC and the LVS match (`signoff extract`), both checked with a
+configuration of kind analog kept under build/ and not committed. antq_core.tcl draws and writes the
+cell but does not place it yet. The core should put it between its two ports along its top edge,
+with rfin and rfout running to the filter's ports on Metal5 or above.
+
+## Design failures
+
+- Two-finger followers. The first drawn pair had followers of two 4 um fingers at 3.9 uA, and one
+  of 30 mismatch samples read a 0.056 dB ratio error. The two fingers of one follower drew thresholds
+  20 mV apart, so one finger carried most of the current, nearer moderate inversion, and the gain
+  moved. The followers became one 8 um finger at 2.6 uA, and the worst sample fell to 0.031 dB.
+- Port loading over 15 fF. The first drawn pair loaded each port with 16.9 fF against 8.6 fF on the
+  schematic. CC's bottom plate lay over the den logic and the bias lines, and its top plate stood
+  next to CF's plates on TopMetal1. CC moved to the side edges with no plate beside it, which brought
+  the loading to 14 fF.
+- Mismatch of the sink current. A 1 mV threshold step in one sink moved the ratio by 0.007 dB, and
+  in the 0.031 dB sample the two 4 x 6 um sinks stood 3.4 mV apart. Each sink is now two 2 x 6 um
+  devices in series, deep in strong inversion, at 2.2 uA, and the worst sample reads 0.018 dB.
+- Crosstalk counted as law error. With both ports driven in each law run, a -15 dBm tone at one port
+  moved the other detector's -35 dBm reading by 0.9 % through nbias (schematic). CB brought that to
+  0.16 %, and the law runs now drive one port at a time; the match run drives both.
+- Transient accuracy. At 32 steps a tone period a second, stronger tone changed a reading by 0.52 %
+  where 64 and 128 steps agreed on 0.16 %, and reltol of 1e-4 moved readings by 1 %. The bench runs
+  64 steps a period with reltol 1e-6.
+- Reading not settled at ss. 250 ns runs left a reading moving by 1.1e-4 of its step at the slow
+  corners, which the bench's settling check caught. The runs are now 300 ns.
