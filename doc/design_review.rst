@@ -5,8 +5,9 @@ These findings on the plan came from hand calculation and small nodal models mad
 circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of the plan. R8 to
 R11 and T1 to T4 came from a reading of the first cut's netlists and waveforms and a review of the
 layout plan, checked with short schematic runs. D1 to D8 came from a review of the trim mode before
-it was designed, and from held-out runs on the extracted core. Each is a failing case, with the fix the design
-carries and the test or run that checks it.
+it was designed, and from held-out runs on the extracted core. D9 to D13 came from a review of the
+trim mode's first landing, its CI logs and a rerun of the dettrim bench at ss_hot. Each is a failing
+case, with the fix the design carries and the test or run that checks it.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +197,10 @@ carries and the test or run that checks it.
      - medium
      - Detector tilt and law error move the 3-dB midpoint by about 1.4 MHz, enough to pick the
        neighbouring frequency code on a near tie.
-     - The frequency code may be the neighbour where the \|S21\| trim's two midpoints lie within
-       twice the detector's midpoint error of equal distance from 2.44 GHz, and the bias code is
-       compared with an \|S21\| search at the code of the detector trim's own bias steps.
-     - dettrim bench, ``dettrim_frequency_code`` and ``midpoint_error_mhz``
+     - The frequency code may be the neighbour where two midpoints lie near a tie (the window is
+       fixed at 10 MHz since D9), and the bias code is compared with an \|S21\| search at the
+       code of the detector trim's own bias steps.
+     - dettrim bench, ``dettrim_frequency_code`` and ``dettrim_midpoint_error``
    * - D7
      - medium
      - Static tables in the logic's bench read the same however long the logic waits.
@@ -213,6 +214,52 @@ carries and the test or run that checks it.
        4 times the DAC current. The crossing is a configuration of its own.
      - signoff/antq_crossing.toml (``crossing_trim_code`` at most 20, every sample at most 27,
        ``trim_ok``); ``trim_bias_code`` at every corner; ``make crossings``
+   * - D9
+     - medium
+     - ``dettrim_frequency_code`` missed at ss_hot and ss_cold, though not through the
+       detectors. The detector trim held bias code 7, two under the \|S21\| trim's 9, and at
+       bias code 7 the \|S21\| sweep itself picks frequency code 5, as the detector sweep did.
+       The row compared with code 4, the \|S21\| pick at bias code 9, and its tie window grew
+       with the measured midpoint error.
+     - The row compares with the pick of an \|S21\| sweep at the detector trim's own held bias
+       code, the same code or its neighbour where the two \|S21\| midpoints lie within a fixed
+       10 MHz of equal distance from 2.44 GHz. A new row holds the detector sweep's midpoint
+       error to 5 MHz, the error that the 0.1 dB flatness budget allows.
+     - dettrim bench at all four corners, ``dettrim_frequency_code`` and
+       ``dettrim_midpoint_error``
+   * - D10
+     - high
+     - The RF input rating missed at tt (-1.25 dBm) and ff_cold (-3.75 dBm). With den low the
+       detector's input follower had its gate at vss behind its port capacitor and its drain
+       at vdd, so the coupled tone added to the whole supply across gate and drain (1.64 V at
+       -2.5 dBm and 5.5 GHz at ff_cold).
+     - With den low every terminal of each follower rests near vss (RF input rating design
+       note); the pair is redrawn and extracted.
+     - stress bench at all four corners, ``rf_input_rating``; pdet bench for the den-low
+       current, the loading and the settling after den rises
+   * - D11
+     - high
+     - CI took 1,904 s on 8 cores and 13,100 s of CPU, about 110 minutes on a 2-core
+       machine against CI's limit of 120, before the logic bench and the flow.
+     - Each bench's own work was cut (transient lengths and steps, the trim's cost, the runs
+       that no row read), with every row, corner and sample kept (CI time note).
+     - CI's printed wall and CPU time, whole and per configuration
+   * - D12
+     - low
+     - The detector trim fitted its own law from coarse runs (0.0067 dB of law error at ss,
+       over the term's 0.004 dB), while ``detector_law`` judged the pdet bench's finer runs.
+     - The trim's detector runs take the pdet bench's accuracy and six levels, and the law
+       and flatness rows read the trim's own fit, judged over every pairing of levels with a
+       level left out of the fit. The pdet bench dropped the runs that no row then read.
+     - dettrim bench, ``detector_law`` and ``detector_flatness``
+   * - D13
+     - medium
+     - No row held the detector trim's bias code to the \|S21\| trim's held code, while the
+       stability rows run at the \|S21\| trim's code + 2. A detector trim holding 10 against
+       a held 9 passed every dettrim row.
+     - A row holds the detector trim's held bias code at or below the \|S21\| trim's, and the
+       bench prints both trims' first and held codes.
+     - dettrim bench at all four corners, ``dettrim_bias_not_above_trim``
 
 Figures on the extracted core
 -----------------------------

@@ -83,10 +83,11 @@ E is the sum of the detector's own terms on the loss reading (law, match of the 
 mismatch, loading between den low and high, and reading noise), budgeted at 0.054 dB, and the
 tester's S11 residual, 0.08 dB at a -40 dB calibration residual. So E = 0.134 dB, and the detector
 trim holds the bias code of an |S21| trim at the same frequency code or up to 2N codes below it,
-where N = E / 0.027 dB rounded up (5). It never holds a higher code, so the stability rows, run at
-the |S21| trim's code + 2, cover it. The frequency code is the |S21| trim's, or its neighbour where
-the two nearest midpoints lie within twice the detector's midpoint error of equal distance from
-2.44 GHz. The procedure takes about 5,800 readings (two sweeps of 16 codes by 181 tones, their
+where N = E / 0.027 dB rounded up (5). It must never hold a code above the |S21| trim's, so that
+the stability rows, run at the |S21| trim's code + 2, cover it. The frequency code is the one an
+|S21| sweep picks at the detector trim's own bias code, or its neighbour where the two |S21|
+midpoints lie within 10 MHz of equal distance from 2.44 GHz, and the detector sweep's midpoints
+stay within 5 MHz of the |S21| sweep's. The procedure takes about 5,800 readings (two sweeps of 16 codes by 181 tones, their
 zero readings, and the bias steps), printed by the dettrim bench as `readings`.
 
 The tester's side lives in trim/detector.py behind the same tester interface as the |S21| trim.
