@@ -1,5 +1,6 @@
 """Dettrim bench: the production trim through the detector tester, against the |S21| trim."""
 
+import math
 import sys
 
 import numpy as np
@@ -11,11 +12,16 @@ from simulator.ngspice import NgspiceSession
 from trim.detector import (GUARD_BAND_DB, DetectorInstrument, DetectorTester, guard_band_codes,
                            incident_amplitude)
 from trim.fixture import TRIM_SUPPLY_V, filter_deck, s_parameters
-from trim.measure import MeasurementError, loss_at_tone, passband
+from trim.measure import MeasurementError, loss_at_tone, passband, pick_nearest
 from trim.procedure import (BIAS_CODES, CENTRE_HZ, FREQUENCY_CODES, SWEEP_TONES_HZ, TARGET_LOSS_DB,
                             Tester, trim_filter)
 
 S11_RESIDUAL = 0.01
+
+# A neighbouring frequency code passes where the two |S21| midpoints lie within this of equal
+# distance from 2.44 GHz. It is fixed: a window that grew with the measured midpoint error would
+# let a one-code slip through.
+NEAR_TIE_MHZ = 10.0
 
 
 class Responses:
@@ -68,7 +74,8 @@ class S21Tester(Tester):
 class SimulatedDetectors(DetectorInstrument):
     """The tester's view of the part on the bench: the filter's small-signal response with den
     high, each detector's transfer measured on transistors at the corner, and the tester's S11
-    with a -40 dB calibration residual in the phase that reads the most loss."""
+    with a -40 dB calibration residual in the phase that reads the most loss. vdet_in has runs at
+    2.44 GHz alone and reads as not a number at any other tone, which a sweep never reads."""
 
     def __init__(self, responses, transfers):
         self.responses = responses
@@ -91,8 +98,10 @@ class SimulatedDetectors(DetectorInstrument):
         incident = incident_amplitude()
         x_out = abs(s21[index] * incident) ** 2
         x_in = abs((1 + s11[index]) * incident) ** 2
-        return (zero_out + self.transfers.reading("out", x_out, self.tone),
-                zero_in + self.transfers.reading("in", x_in, self.tone))
+        reading_in = math.nan
+        if math.isclose(self.tone, CENTRE_HZ, rel_tol=1e-9):
+            reading_in = zero_in + self.transfers.reading("in", x_in, self.tone)
+        return zero_out + self.transfers.reading("out", x_out, self.tone), reading_in
 
     def s11(self, frequency_hz):
         _, s11 = self.responses.at(*self.pins)
@@ -120,15 +129,27 @@ def midpoints_mhz(responses, bc, den):
     return found
 
 
-def frequency_code_ok(chosen, reference, reference_midpoints, midpoint_error_mhz):
-    """Same code as the |S21| trim, or its neighbour where the two midpoints lie within twice
-    the detector's midpoint error of equal distance from 2.44 GHz."""
+def frequency_code_ok(chosen, reference, reference_midpoints, window_mhz=NEAR_TIE_MHZ):
+    """Same code as the |S21| sweep's pick, or its neighbour where the two |S21| midpoints (MHz)
+    lie within `window_mhz` of equal distance from 2.44 GHz."""
+    for code in (chosen, reference):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise MeasurementError(f"frequency code {code!r} is not a code")
     if chosen == reference:
         return True
-    if abs(chosen - reference) != 1 or chosen not in reference_midpoints:
+    if abs(chosen - reference) != 1:
         return False
-    distance = {code: abs(reference_midpoints[code] - CENTRE_HZ / 1e6) for code in (chosen, reference)}
-    return abs(distance[chosen] - distance[reference]) <= 2 * midpoint_error_mhz
+    missing = {chosen, reference} - reference_midpoints.keys()
+    if missing:
+        raise MeasurementError(f"no |S21| midpoint for codes {sorted(missing)}")
+    try:
+        distance = {code: abs(float(reference_midpoints[code]) - CENTRE_HZ / 1e6)
+                    for code in (chosen, reference)}
+    except (TypeError, ValueError):
+        raise MeasurementError(f"garbled midpoints {reference_midpoints!r}") from None
+    if not all(math.isfinite(value) for value in distance.values()):
+        raise MeasurementError(f"garbled midpoints {reference_midpoints!r}")
+    return abs(distance[chosen] - distance[reference]) <= window_mhz
 
 
 def loss_rows_at(session, corner, fc, bc):
@@ -148,9 +169,13 @@ def loss_rows_at(session, corner, fc, bc):
 
 def main():
     corner = Corner.from_environment()
-    transfers = detector_transfers(corner)
-    figure("law_error_db", transfers.law_error_db)
-    figure("flatness_db", transfers.flatness_db)
+    calibration = detector_transfers(corner)
+    figure("law_error_db", calibration.law_error_db)
+    figure("flatness_db", calibration.flatness_db)
+    figure("gain_rfin_per_v2", calibration.law_in.slope)
+    figure("gain_rfout_per_v2", calibration.law_out.slope)
+    for port, reading in calibration.operating.items():
+        figure(f"reading_{port}_mv", reading * 1e3)
 
     deck = filter_deck(corner.header, corner.netlist, ROOT)
     with NgspiceSession(deck, corner.workdir, corner.workdir / "dettrim.log") as session:
@@ -158,13 +183,15 @@ def main():
 
         # the |S21| trim and the detector trim on the same part
         reference = trim_filter(S21Tester(responses))
-        tester = DetectorTester(SimulatedDetectors(responses, transfers), transfers.law_out,
-                                transfers.law_in)
+        tester = DetectorTester(SimulatedDetectors(responses, calibration.transfers),
+                                calibration.law_out, calibration.law_in)
         result = trim_filter(tester)
         if result.fc_code is None or reference.fc_code is None:
             raise BenchError(f"a trim held no codes: {result.reason or reference.reason}")
+        figure("s21_first_fc_code", reference.first_sweep.pick)
         figure("s21_fc_code", reference.fc_code)
         figure("s21_bc_code", reference.bc_code)
+        figure("trim_first_fc_code", result.first_sweep.pick)
         figure("trim_fc_code", result.fc_code)
         figure("trim_bc_code", result.bc_code)
         figure("trim_ok", int(result.ok))
@@ -180,24 +207,30 @@ def main():
         if not result.ok:
             print(f"detector trim failed: {result.reason}", flush=True)
 
-        # the frequency pick against the |S21| trim's: the midpoint error of the detector sweep
-        # against |S21| in normal operation, split into the detectors' own part and den's loading
+        # The frequency pick against an |S21| sweep at the detector trim's own bias code, since
+        # the pick moves with the bias. The midpoint error of the detector sweep against |S21| in
+        # normal operation is split into the detectors' own part and den's loading.
         detector_midpoints = {code: band.midpoint_hz / 1e6
                               for code, band in result.second_sweep.bands.items() if band.complete}
         operating = midpoints_mhz(responses, result.bc_code, den=0)
         trim_mode = midpoints_mhz(responses, result.bc_code, den=1)
-        compared = {result.fc_code, reference.fc_code}
+        s21_pick = pick_nearest({code: value * 1e6 for code, value in operating.items()}, CENTRE_HZ,
+                                FREQUENCY_CODES)
+        if s21_pick is None:
+            raise BenchError(f"the |S21| sweep at bias code {result.bc_code} picks no frequency code")
+        figure("s21_fc_code_at_trim_bc", s21_pick)
+        compared = {result.fc_code, s21_pick}
         if not compared <= detector_midpoints.keys() & operating.keys() & trim_mode.keys():
             raise BenchError(f"codes {sorted(compared)} lack a midpoint in one of the sweeps")
-        error = max(abs(detector_midpoints[code] - operating[code]) for code in compared)
-        figure("midpoint_error_mhz", error)
+        figure("midpoint_error_mhz", max(abs(detector_midpoints[code] - operating[code])
+                                         for code in compared))
         figure("midpoint_detector_mhz", max(abs(detector_midpoints[code] - trim_mode[code])
                                            for code in compared))
         figure("midpoint_den_mhz", max(abs(trim_mode[code] - operating[code]) for code in compared))
-        reference_midpoints = {code: band.midpoint_hz / 1e6
-                               for code, band in reference.second_sweep.bands.items() if band.complete}
-        figure("fc_code_ok", int(frequency_code_ok(result.fc_code, reference.fc_code,
-                                                   reference_midpoints, error)))
+        figure("fc_code_ok", int(frequency_code_ok(result.fc_code, s21_pick, operating)))
+
+        # the held bias code against the |S21| trim's, whose code + 2 the stability rows run
+        figure("held_bias_codes_below", reference.bc_code - result.bc_code)
 
         # the bias code against an |S21| search at the frequency code of its own bias steps
         searched_at = result.first_sweep.pick

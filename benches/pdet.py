@@ -8,9 +8,9 @@ import numpy as np
 
 from benches.common import BenchError, Corner, figure, run
 from benches.measure import MeasureError, tone_amplitude
-from benches.pdet_measure import (available_power_w, fit_law, flatness_db, law_residuals_db,
-                                  loading_error_db, match_db, noise_error_db, ratio_error_db,
-                                  reading_variance, settled_mean, settling_time, window_mean)
+from benches.pdet_measure import (available_power_w, held_out_fit, loading_error_db, match_db,
+                                  noise_error_db, ratio_error_db, reading_variance, settled_mean,
+                                  settling_time, window_mean)
 from simulator.ngspice import NgspiceSession, SpiceError, analysis_temperatures
 from trim.fixture import TRIM_SUPPLY_V, TRIM_TEMPERATURE_C
 
@@ -24,9 +24,11 @@ LOAD_F = 1e-12
 # tester's operating point: -20 dBm at rfin, rfout about 2.5 dB below
 OPERATING_DBM = {"rfin": -20.0, "rfout": -22.5}
 
-# law: every level at each port alone, the operating points among them
+# law: every level at each port alone, the operating points among them; the law is fitted
+# without rfout's operating level and checked there
 LAW_DBM = (-35.0, -30.0, -25.0, -22.5, -20.0, -15.0)
 LAW_TERMS = 3
+LEFT_OUT_DBM = -22.5
 FLATNESS_HZ = (1.6e9, 2.0e9, 2.9e9, 3.4e9)
 MATCH_DBM = -20.0
 
@@ -36,9 +38,10 @@ RAMP = 1e-9
 RUN = 300e-9
 WINDOW = 20e-9
 
-# tone step and supply current
-STEP_START = 50e-9
-STEP_RUN = 450e-9
+# Tone step and supply current. At ss, the slowest corner, a reading settles to 1e-4 of its
+# step about 300 ns after it (the tone runs' settling check), so the final window starts there.
+STEP_START = 10e-9
+STEP_RUN = 360e-9
 STEP_FINAL = 50e-9
 STEP_TOLERANCE = 10 ** (0.01 / 10) - 1
 DEN_FALL = 150e-9
@@ -56,12 +59,15 @@ REFLECTION = 10 ** (-9 / 20)
 
 @dataclass(frozen=True)
 class Readings:
-    """DC readings against vdet_ref (V), each port's peak voltage (V) and the supply current (A)."""
+    """DC readings against vdet_ref (V), each port's peak voltage (V) and the supply current (A),
+    and the readings at the run's start, before the tone, which are the zero (V)."""
     vdet_in: float
     vdet_out: float
     amplitude_in: float
     amplitude_out: float
     supply: float
+    zero_in: float = 0.0
+    zero_out: float = 0.0
 
 
 def open_circuit_peak(dbm):
@@ -137,12 +143,15 @@ def tone_readings(corner, tones, frequency_hz=TONE_HZ, name=None):
     waves = transient(corner, deck, name, RUN, 1 / frequency_hz, TRIM_TEMPERATURE_C)
     time = waves["time"]
 
-    # The run starts at the operating point, so its first value is the zero; a reading must
-    # have settled to 1e-4 of its step.
+    # The run starts at the operating point with the tone off, so its first value is the zero
+    # (within 1 nV of a quiet run's at ss_cold); a reading must have settled to 1e-4 of its step.
     def reading(node):
         difference = waves[f"v({node})"] - waves["v(vdet_ref)"]
         step = window_mean(time, difference, time[-1] - WINDOW, time[-1]) - difference[0]
         return settled_mean(time, difference, WINDOW, 1e-4 * abs(step) + 2e-8, name=f"{name} {node}")
+
+    def zero(node):
+        return float(waves[f"v({node})"][0] - waves["v(vdet_ref)"][0])
 
     def amplitude(port):
         if port not in tones:
@@ -150,30 +159,42 @@ def tone_readings(corner, tones, frequency_hz=TONE_HZ, name=None):
         return tone_amplitude(time, waves[f"v({port})"], frequency_hz, time[-1] - WINDOW, time[-1])
 
     supply = -window_mean(time, waves["i(vsup)"], time[-1] - WINDOW, time[-1])
-    return Readings(reading("vdet_in"), reading("vdet_out"), amplitude("rfin"), amplitude("rfout"), supply)
+    return Readings(reading("vdet_in"), reading("vdet_out"), amplitude("rfin"), amplitude("rfout"), supply,
+                    zero("vdet_in"), zero("vdet_out"))
 
 
 def detector_readings(corner, port, power_dbm, frequency_hz=TONE_HZ):
-    """Readings with one tone at one port, for other benches' own short law runs.
-    The zero reading (tone_readings(corner, {})) must still be subtracted."""
+    """Readings with one tone at one port."""
     return tone_readings(corner, {port: power_dbm}, frequency_hz)
 
 
-def own_reading(readings, port, zero):
-    """A detector's zero-corrected reading and its port's squared peak voltage."""
+def own_reading(readings, port):
+    """A detector's reading less the run's own zero, and its port's squared peak voltage."""
     if port == "rfin":
-        return readings.vdet_in - zero.vdet_in, readings.amplitude_in ** 2
-    return readings.vdet_out - zero.vdet_out, readings.amplitude_out ** 2
+        return readings.vdet_in - readings.zero_in, readings.amplitude_in ** 2
+    return readings.vdet_out - readings.zero_out, readings.amplitude_out ** 2
 
 
-def law_points(corner, zero, levels=LAW_DBM):
-    """Squared peak port voltage and zero-corrected reading of each detector at each level,
-    one port driven at a time."""
-    points = {}
+def law_points(corner, levels=LAW_DBM):
+    """Squared peak port voltage and zero-corrected reading of each detector at each level, one
+    port driven at a time, and the zero readings (vdet_out, vdet_in) of the first run."""
+    points, zero = {}, None
     for port in PORTS:
-        found = [own_reading(detector_readings(corner, port, level), port, zero)[::-1] for level in levels]
+        runs = [detector_readings(corner, port, level) for level in levels]
+        zero = zero or (runs[0].zero_out, runs[0].zero_in)
+        found = [own_reading(run, port)[::-1] for run in runs]
         points[port] = tuple(np.array(column) for column in zip(*found))
-    return points
+    return points, zero
+
+
+def detector_laws(points):
+    """Each detector's law, fitted without the left-out level, and the loss reading's worst
+    error over every pairing of an input level with an output level, that level included."""
+    left_out = LAW_DBM.index(LEFT_OUT_DBM)
+    fits = {port: held_out_fit(*points[port], left_out, LAW_TERMS, name=f"law of {port}")
+            for port in PORTS}
+    error = ratio_error_db(fits["rfin"][1], fits["rfout"][1])
+    return {port: fits[port][0] for port in PORTS}, error
 
 
 def operating_readings(points):
@@ -181,21 +202,23 @@ def operating_readings(points):
     return {port: points[port][1][LAW_DBM.index(OPERATING_DBM[port])] for port in PORTS}
 
 
-def match(corner, zero):
+def match(corner):
+    """The ratio error and the run's readings, the same tone at both ports."""
     readings = tone_readings(corner, {port: MATCH_DBM for port in PORTS}, name="match")
-    return match_db(readings.vdet_in - zero.vdet_in, readings.amplitude_in ** 2,
-                    readings.vdet_out - zero.vdet_out, readings.amplitude_out ** 2)
+    return match_db(*own_reading(readings, "rfin"), *own_reading(readings, "rfout")), readings
 
 
-def flatness(corner, zero, points):
-    """Spread of vdet_out's reading per squared port voltage over frequency, rfout alone at
-    its operating level; 2.44 GHz comes from the law's run."""
+def flatness_points(corner, points):
+    """vdet_out's reading and rfout's squared peak voltage at each tone of the flatness sweep,
+    rfout alone at its operating level; 2.44 GHz comes from the law's run."""
     level = LAW_DBM.index(OPERATING_DBM["rfout"])
-    gains = [(points["rfout"][1][level], points["rfout"][0][level])]
+    found = {TONE_HZ: (points["rfout"][1][level], points["rfout"][0][level])}
     for frequency in FLATNESS_HZ:
-        readings = detector_readings(corner, "rfout", OPERATING_DBM["rfout"], frequency)
-        gains.append(own_reading(readings, "rfout", zero))
-    return flatness_db(*zip(*gains))
+        found[frequency] = own_reading(detector_readings(corner, "rfout", OPERATING_DBM["rfout"],
+                                                         frequency), "rfout")
+    frequencies = np.array(sorted(found))
+    readings, powers = (np.array(column) for column in zip(*(found[f] for f in frequencies)))
+    return frequencies, readings, powers
 
 
 def step_response(corner):
@@ -253,27 +276,13 @@ def main():
     corner = Corner.from_environment()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    zero = tone_readings(corner, {})
-    figure("zero_in_mv", zero.vdet_in * 1e3)
-    figure("zero_out_mv", zero.vdet_out * 1e3)
-
     # a mismatch sample needs only its ratio error
-    ratio = match(corner, zero)
+    ratio, readings = match(corner)
+    figure("zero_in_mv", readings.zero_in * 1e3)
+    figure("zero_out_mv", readings.zero_out * 1e3)
     figure("match_db", abs(ratio))
     if sample:
         return 0
-
-    points = law_points(corner, zero)
-    laws = {port: fit_law(*points[port], terms=LAW_TERMS, name=f"law of {port}") for port in PORTS}
-    residuals = {port: law_residuals_db(laws[port], *points[port]) for port in PORTS}
-    law_error = ratio_error_db(residuals["rfin"], residuals["rfout"])
-    operating = operating_readings(points)
-    figure("law_error_db", law_error)
-    for port in PORTS:
-        figure(f"gain_{port}_per_v2", laws[port].coefficients[0])
-        figure(f"reading_{port}_mv", operating[port] * 1e3)
-
-    figure("flatness_db", flatness(corner, zero, points))
 
     figure("step_ns", step_response(corner) * 1e9)
 
@@ -288,15 +297,18 @@ def main():
                                [admittances[port, "low"] for port in PORTS], REFLECTION)
     figure("loading_db", loading)
 
+    # the tester's own tones, both at once
+    operating = tone_readings(corner, OPERATING_DBM, name="operating")
+    reading_in = own_reading(operating, "rfin")[0]
+    reading_out = own_reading(operating, "rfout")[0]
+    figure("reading_rfin_mv", reading_in * 1e3)
+    figure("reading_rfout_mv", reading_out * 1e3)
     variances = noise_variances(corner)
-    noise = noise_error_db(variances["out"], variances["in"], variances["between"],
-                           operating["rfout"], operating["rfin"])
+    noise = noise_error_db(variances["out"], variances["in"], variances["between"], reading_out, reading_in)
     print(f"reading noise estimated from .noise, {APERTURE * 1e3:g} ms aperture less a zero of "
           f"the same aperture", flush=True)
     figure("noise_out_uv", np.sqrt(variances["out"]) * 1e6)
     figure("noise_db", noise)
-
-    figure("error_sum_db", law_error + abs(ratio) + loading + noise)
     return 0
 
 

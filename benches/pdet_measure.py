@@ -1,10 +1,10 @@
 """Figures of the detector pair: DC readings, its law, settling, loading and reading noise."""
 
-from dataclasses import dataclass
-
 import numpy as np
 
 from benches.measure import MeasureError
+from trim.detector import DetectorLaw
+from trim.measure import MeasurementError
 
 DB_PER_NEPER = 10 / np.log(10)
 
@@ -48,37 +48,15 @@ def available_power_w(dbm):
     return 1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10)
 
 
-@dataclass(frozen=True)
-class Law:
-    """A detector's reading against the square of its port's peak voltage,
-    reading = sum(coefficients[k] * p ** (k + 1)), fitted by relative error."""
-    coefficients: tuple
-
-    def reading(self, power):
-        power = np.asarray(power, dtype=float)
-        return sum(c * power ** (k + 1) for k, c in enumerate(self.coefficients))
-
-    def power(self, reading):
-        """The port's squared voltage that gives `reading`, on the law's rising branch."""
-        reading = float(reading)
-        if not np.isfinite(reading) or reading <= 0:
-            raise MeasureError(f"law: reading {reading!r} V is not a positive number")
-        roots = np.roots([*self.coefficients[::-1], -reading])
-        real = np.sort(roots[np.abs(roots.imag) < 1e-9 * np.abs(roots).max()].real)
-        real = real[real > 0]
-        if not len(real):
-            raise MeasureError(f"law: no power gives a reading of {reading:.4g} V")
-        return float(real[0])
-
-
-def fit_law(powers, readings, terms=2, name="fit_law"):
-    """Fit a law of `terms` powers of p to readings taken at squared port voltages `powers`,
-    weighting each point by its own reading. The law must rise over the points."""
+def fit_law(powers, readings, terms=3, name="fit_law"):
+    """The tester's law of `terms` powers of p, fitted to readings taken at squared port voltages
+    `powers` and weighted by each point's own reading. It takes at least two points more than
+    terms, and must rise over the points."""
     powers = np.asarray(powers, dtype=float)
     readings = np.asarray(readings, dtype=float)
     if powers.ndim != 1 or readings.shape != powers.shape:
         raise MeasureError(f"{name}: {powers.shape} powers against {readings.shape} readings")
-    if len(powers) < terms + 1:
+    if len(powers) < terms + 2:
         raise MeasureError(f"{name}: {len(powers)} points for a law of {terms} terms")
     if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(readings))):
         raise MeasureError(f"{name}: non-finite input")
@@ -92,7 +70,10 @@ def fit_law(powers, readings, terms=2, name="fit_law"):
     scale = powers.max()
     basis = np.column_stack([(powers / scale) ** (k + 1) for k in range(terms)]) / readings[:, None]
     solution, *_ = np.linalg.lstsq(basis, np.ones_like(readings), rcond=None)
-    law = Law(tuple(float(c / scale ** (k + 1)) for k, c in enumerate(solution)))
+    try:
+        law = DetectorLaw(tuple(float(c / scale ** (k + 1)) for k, c in enumerate(solution)), scale)
+    except MeasurementError as error:
+        raise MeasureError(f"{name}: {error}") from None
 
     dense = np.linspace(0, powers.max(), 200)[1:]
     if np.any(np.diff(law.reading(dense)) <= 0):
@@ -102,8 +83,25 @@ def fit_law(powers, readings, terms=2, name="fit_law"):
 
 def law_residuals_db(law, powers, readings):
     """Error of the power that the law infers from each reading, in dB."""
-    return np.array([DB_PER_NEPER * np.log(law.power(reading) / power)
-                     for power, reading in zip(powers, readings)])
+    readings = np.asarray(readings, dtype=float)
+    if not np.all(np.isfinite(readings)) or np.any(readings <= 0):
+        raise MeasureError("law_residuals_db: readings must be positive numbers")
+    try:
+        return np.array([DB_PER_NEPER * np.log(law.amplitude_squared(reading) / power)
+                         for power, reading in zip(powers, readings)])
+    except MeasurementError as error:
+        raise MeasureError(f"law_residuals_db: {error}") from None
+
+
+def held_out_fit(powers, readings, left_out, terms=3, name="held_out_fit"):
+    """A law fitted without point `left_out`, and its residuals at every point, that one too."""
+    powers = np.asarray(powers, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if not 0 <= left_out < len(powers):
+        raise MeasureError(f"{name}: no point {left_out} among {len(powers)}")
+    kept = np.arange(len(powers)) != left_out
+    law = fit_law(powers[kept], readings[kept], terms, name)
+    return law, law_residuals_db(law, powers, readings)
 
 
 def ratio_error_db(residuals_in_db, residuals_out_db):

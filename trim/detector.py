@@ -33,7 +33,8 @@ def incident_amplitude(power_dbm=TONE_DBM, source_ohm=SOURCE_OHM):
 @dataclass(frozen=True)
 class DetectorLaw:
     """A detector's reading above its zero against the squared peak voltage x at its port, a
-    polynomial through the origin (c1 x + c2 x^2 + c3 x^3) fitted to calibration runs."""
+    polynomial through the origin (c1 x + c2 x^2 + c3 x^3) fitted to calibration runs up to
+    x = full_scale."""
 
     coefficients: tuple
     full_scale: float = math.inf
@@ -47,24 +48,6 @@ class DetectorLaw:
     @property
     def slope(self):
         return self.coefficients[0]
-
-    @classmethod
-    def fit(cls, amplitudes_v, readings_v, terms=3):
-        """Least squares in relative error on calibration tones of known port amplitude, so that
-        the small readings of a sweep's skirts count as much as the large ones."""
-        amplitudes = np.asarray(amplitudes_v, dtype=float)
-        readings = np.asarray(readings_v, dtype=float)
-        if amplitudes.ndim != 1 or amplitudes.shape != readings.shape or amplitudes.size < terms:
-            raise MeasurementError(f"a detector law of {terms} terms needs at least {terms} "
-                                   "calibration points")
-        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(readings))):
-            raise MeasurementError("non-finite calibration point")
-        if np.any(amplitudes <= 0) or np.any(readings == 0):
-            raise MeasurementError("calibration amplitudes and readings must not be zero")
-        x = amplitudes ** 2
-        basis = np.column_stack([x ** (k + 1) for k in range(terms)]) / readings[:, None]
-        coefficients, *_ = np.linalg.lstsq(basis, np.ones_like(x), rcond=None)
-        return cls(tuple(coefficients), float(x.max()))
 
     def reading(self, amplitude_squared):
         x = np.asarray(amplitude_squared, dtype=float)
@@ -120,12 +103,12 @@ class DetectorInstrument(ABC):
         ...
 
 
-def _checked_reading(values):
+def _checked_reading(values, both=True):
     try:
         out, into = (float(value) for value in values)
     except (TypeError, ValueError):
         raise MeasurementError(f"garbled detector reading {values!r}") from None
-    if not (math.isfinite(out) and math.isfinite(into)):
+    if not math.isfinite(out) or (both and not math.isfinite(into)):
         raise MeasurementError(f"non-finite detector reading {values!r}")
     return out, into
 
@@ -153,9 +136,9 @@ class DetectorTester(Tester):
                        check_code(bc, BIAS_CODES, "bias code"))
         self.instrument.set_pins(*self._codes, den=1)
 
-    def _read(self):
+    def _read(self, both=True):
         self.readings += 1
-        return _checked_reading(self.instrument.read())
+        return _checked_reading(self.instrument.read(), both)
 
     def _zero(self):
         self.instrument.set_tone(None)
@@ -184,8 +167,9 @@ class DetectorTester(Tester):
 
         values = []
         for tone in tones:
+            # a sweep reads vdet_out alone, whatever vdet_in shows
             self.instrument.set_tone(float(tone))
-            out, _ = self._read()
+            out, _ = self._read(both=False)
             x_out = self.law_out.amplitude_squared(out - zero_out)
             if x_out <= 0:
                 raise MeasurementError(f"no detector signal at {tone / 1e6:.0f} MHz")

@@ -57,8 +57,28 @@ def test_the_operating_readings_come_from_the_operating_levels():
                                                "rfout": pdet.LAW_DBM.index(-22.5)}
 
 
-def test_own_reading_takes_the_port_s_own_detector():
-    zero = pdet.Readings(0.001, 0.002, 0.0, 0.0, 1e-5)
-    readings = pdet.Readings(0.004, 0.007, 0.03, 0.02, 1e-5)
-    assert pdet.own_reading(readings, "rfin", zero) == pytest.approx((0.003, 0.0009))
-    assert pdet.own_reading(readings, "rfout", zero) == pytest.approx((0.005, 0.0004))
+def test_own_reading_takes_the_port_s_own_detector_less_its_zero():
+    readings = pdet.Readings(0.004, 0.007, 0.03, 0.02, 1e-5, zero_in=0.001, zero_out=0.002)
+    assert pdet.own_reading(readings, "rfin") == pytest.approx((0.003, 0.0009))
+    assert pdet.own_reading(readings, "rfout") == pytest.approx((0.005, 0.0004))
+
+
+def test_the_law_leaves_out_rfout_s_operating_level_and_keeps_two_spare_points():
+    assert pdet.LEFT_OUT_DBM == pdet.OPERATING_DBM["rfout"]
+    assert len(pdet.LAW_DBM) - 1 >= pdet.LAW_TERMS + 2
+
+
+def test_detector_laws_judge_the_left_out_level():
+    powers = 10 ** (np.array(pdet.LAW_DBM) / 10) * 1e-2
+    readings = 4.0 * powers - 90.0 * powers ** 2
+    exact = {port: (powers, readings) for port in pdet.PORTS}
+    laws, error = pdet.detector_laws(exact)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert laws["rfin"].slope == pytest.approx(4.0, rel=1e-6)
+
+    # a 1 % high reading at the left-out level of rfout shows whole, as the fit never saw it
+    index = pdet.LAW_DBM.index(pdet.LEFT_OUT_DBM)
+    high = readings.copy()
+    high[index] *= 1.01
+    _, error = pdet.detector_laws({"rfin": (powers, readings), "rfout": (powers, high)})
+    assert error == pytest.approx(10 * np.log10(1.01), rel=0.05)

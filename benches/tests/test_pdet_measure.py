@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.pdet_measure import (Law, fit_law, flatness_db, law_residuals_db, loading_error_db,
-                                  match_db, noise_error_db, ratio_error_db, reading_variance,
-                                  reading_weight, settled_mean, settling_time, window_mean)
+from benches.pdet_measure import (fit_law, flatness_db, held_out_fit, law_residuals_db,
+                                  loading_error_db, match_db, noise_error_db, ratio_error_db,
+                                  reading_variance, reading_weight, settled_mean, settling_time,
+                                  window_mean)
+from trim.detector import DetectorLaw
 
 TIME = np.linspace(0, 100e-9, 10001)
 
@@ -40,25 +42,25 @@ def test_settled_mean_fails_while_still_moving():
 
 
 POWERS = np.array([1e-5, 3e-5, 1e-4, 3e-4, 1e-3, 3e-3])
-TRUE = Law((4.0, -90.0, 4000.0))
+TRUE = DetectorLaw((4.0, -90.0, 4000.0), full_scale=3e-3)
 
 
 def test_fit_law_recovers_a_known_law():
     law = fit_law(POWERS, TRUE.reading(POWERS), terms=3)
     assert law.coefficients == pytest.approx(TRUE.coefficients, rel=1e-6)
+    assert law.full_scale == pytest.approx(3e-3)
     assert law_residuals_db(law, POWERS, TRUE.reading(POWERS)) == pytest.approx(0, abs=1e-9)
 
 
-def test_law_power_inverts_the_reading():
+def test_law_inverts_the_reading():
     for power in POWERS:
-        assert TRUE.power(TRUE.reading(power)) == pytest.approx(power, rel=1e-9)
+        assert TRUE.amplitude_squared(TRUE.reading(power)) == pytest.approx(power, rel=1e-9)
 
 
-def test_law_power_of_a_non_positive_reading_fails():
-    with pytest.raises(MeasureError):
-        TRUE.power(0.0)
-    with pytest.raises(MeasureError):
-        TRUE.power(float("nan"))
+def test_residual_of_a_non_positive_reading_fails():
+    for reading in (0.0, -1e-4, float("nan")):
+        with pytest.raises(MeasureError):
+            law_residuals_db(TRUE, [1e-4], [reading])
 
 
 def test_a_high_reading_gives_a_positive_residual():
@@ -70,7 +72,7 @@ def test_a_high_reading_gives_a_positive_residual():
 
 
 @pytest.mark.parametrize("powers, readings", [
-    (POWERS[:3], TRUE.reading(POWERS[:3])),                # too few points for three terms
+    (POWERS[:4], TRUE.reading(POWERS[:4])),                # one point short of terms + 2
     (POWERS, TRUE.reading(POWERS)[::-1]),                  # falling readings
     (-POWERS, TRUE.reading(POWERS)),                       # negative powers
     (POWERS, np.append(TRUE.reading(POWERS)[:-1], np.nan)),
@@ -79,6 +81,27 @@ def test_a_high_reading_gives_a_positive_residual():
 def test_fit_law_refuses_bad_input(powers, readings):
     with pytest.raises(MeasureError):
         fit_law(powers, readings, terms=3)
+
+
+def test_fit_law_takes_two_points_more_than_terms():
+    law = fit_law(POWERS[:5], TRUE.reading(POWERS[:5]), terms=3)
+    assert law.coefficients == pytest.approx(TRUE.coefficients, rel=1e-6)
+
+
+def test_held_out_fit_checks_the_point_it_left_out():
+    readings = TRUE.reading(POWERS)
+    readings[3] *= 1.02
+    law, residuals = held_out_fit(POWERS, readings, 3, terms=3)
+    # the fit never saw the slip, so the other points stay exact and the left-out one reads it
+    assert law.coefficients == pytest.approx(TRUE.coefficients, rel=1e-6)
+    assert residuals[3] == pytest.approx(10 * np.log10(1.02), rel=0.05)
+    assert np.delete(residuals, 3) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("left_out", [-1, 6])
+def test_held_out_fit_refuses_a_missing_point(left_out):
+    with pytest.raises(MeasureError):
+        held_out_fit(POWERS, TRUE.reading(POWERS), left_out, terms=3)
 
 
 @pytest.mark.parametrize("swap", [False, True])

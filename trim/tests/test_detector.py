@@ -84,25 +84,6 @@ def test_reading_past_the_calibrated_range_fails():
         law.amplitude_squared(float(law.reading(0.05)))
 
 
-def test_law_fit_recovers_its_coefficients():
-    amplitudes = np.array([5e-3, 1e-2, 2e-2, 4e-2, 8e-2])
-    readings = 0.3 * amplitudes ** 2 - 20 * amplitudes ** 4 + 900 * amplitudes ** 6
-    law = DetectorLaw.fit(amplitudes, readings)
-    np.testing.assert_allclose(law.coefficients, (0.3, -20, 900), rtol=1e-6)
-    assert law.full_scale == pytest.approx(6.4e-3)
-
-
-@pytest.mark.parametrize("amplitudes, readings", [
-    ([1e-2, 2e-2], [3e-5, 1.2e-4]),
-    ([1e-2, 2e-2, 3e-2], [3e-5, 1.2e-4]),
-    ([1e-2, float("nan")], [3e-5, 1.2e-4]),
-    ([0.0, 2e-2, 3e-2], [0.0, 1.2e-4, 2.7e-4]),
-])
-def test_law_fit_refuses_garbled_calibration(amplitudes, readings):
-    with pytest.raises(MeasurementError):
-        DetectorLaw.fit(amplitudes, readings)
-
-
 def test_sign_slip_in_a_reading_fails():
     with pytest.raises(MeasurementError, match="wrong sign"):
         DetectorLaw((0.25,)).amplitude_squared(-1e-4)
@@ -177,6 +158,35 @@ def test_garbled_reading_fails(garbled):
     tester.set_codes(8, 12)
     with pytest.raises(MeasurementError):
         tester.measure_s21_db([CENTRE_HZ])
+
+
+class NoInputOffCentre(FakeInstrument):
+    """vdet_in reads as not a number at every tone but 2.44 GHz."""
+
+    def read(self):
+        out, into = super().read()
+        if self.tone is not None and self.tone != CENTRE_HZ:
+            into = float("nan")
+        return out, into
+
+
+def test_a_sweep_reads_vdet_out_alone():
+    tester = detector_tester(NoInputOffCentre(known_filter()))
+    tester.set_codes(8, 12)
+    values = tester.measure_s21_db(SWEEP_TONES_HZ)
+    assert np.all(np.isfinite(values))
+
+
+def test_a_sweep_fails_on_a_garbled_vdet_out():
+    class NoOutput(FakeInstrument):
+        def read(self):
+            out, into = super().read()
+            return (float("nan") if self.tone is not None else out), into
+
+    tester = detector_tester(NoOutput(known_filter()))
+    tester.set_codes(8, 12)
+    with pytest.raises(MeasurementError):
+        tester.measure_s21_db(SWEEP_TONES_HZ)
 
 
 def test_reading_before_codes_fails():

@@ -149,3 +149,27 @@ run on a copy of the extracted ff_cold netlist, none of them drawn or committed:
 
 The RF input rating design note has the figures and the mends we propose. The row stays missed at
 ff_cold.
+
+## Detector trim judged at the wrong bias code
+
+In the clean-clone CI run the frequency-code row of the trim through the detectors missed at ss_hot
+and ss_cold, where the detector trim held frequency code 5 and the |S21| trim code 4. The detectors
+were not at fault. The detector trim holds a lower bias code (7 against 9) because of its guard
+band, the band moves with the bias, and at bias code 7 the |S21| sweep itself picks code 5. The row
+had compared with the |S21| trim's pick at bias code 9, and its near-tie window, twice the measured
+midpoint error, grew with the very error it was meant to bound. The row now compares with an |S21|
+sweep at the detector trim's own bias code, with a fixed 10 MHz window. Two rows were added: the
+detector sweep's midpoint error at that code (5 MHz at most), and the held bias code at or below the
+|S21| trim's, since the stability rows run at the |S21| trim's code + 2. The detector design note
+(The detector trim's rows) has the figures.
+
+## Two detector laws
+
+The trim through the detectors used a law fitted to its own short runs (20 ps steps, reltol 1e-4,
+five levels, 10 Mohm on each pin), while the law and flatness rows judged the pdet bench's runs of
+64 steps a period and reltol 1e-6. At ss_cold the short runs gave a law error of 0.0067 dB against
+the law term's 0.004 dB and a flatness of 0.064 dB, and the rows read 0.0005 and 0.022 dB. The
+detector trim now calibrates with the pdet bench's own runs and fit, and the two rows read the
+dettrim bench's figures. With the more accurate law the detector sweep's midpoint error at ss_cold
+fell from 3.2 to 0.36 MHz and the loss reading's error from 0.071 to 0.047 dB (`signoff sim
+signoff/antq.toml dettrim --corner ss_cold`, extracted, 2026-12-23).

@@ -61,14 +61,19 @@ without it a tone at one port reached the other detector's gate and moved its re
 
 A reading is vdet_out - vdet_ref (or vdet_in - vdet_ref) with the tone on, less the same with the
 tone off. It rises with the square of the port's peak voltage and compresses slightly at the top
-of the range, by 8.5 % at -15 dBm against -35 dBm (extracted, tt). The tester converts a reading into a squared port voltage with
-each detector's own law, three powers of p fitted by relative error to readings at -35, -30, -25,
--22.5, -20 and -15 dBm of available power at 2.44 GHz, one port driven at a time. benches/pdet.py
-provides `detector_readings(corner, port, power_dbm, frequency_hz)` for those runs (one tone, a
-fresh session each, 27 C and 1.2 V at the corner's process and passives, readings against vdet_ref
-without the zero) and `tone_readings(corner, {})` for the zero; benches/pdet_measure.py has
-`fit_law`, whose `Law.power(reading)` inverts the law. The dettrim bench makes its own runs with
-them.
+of the range, by 8.5 % at -15 dBm against -35 dBm (extracted, tt). The tester converts a reading
+into a squared port voltage with each detector's own law, three powers of p fitted by relative
+error. The calibration runs are at -35, -30, -25, -22.5, -20 and -15 dBm of available power at
+2.44 GHz, one port driven at a time. The law is fitted to five of them and checked at the sixth,
+-22.5 dBm, so the law row sees the error between calibration points as well as at them.
+
+There is one law. The dettrim bench makes the calibration and flatness runs with the functions of
+benches/pdet.py (`law_points`, `flatness_points`, `detector_laws`), and the trim through the
+detectors uses the law that `fit_law` of benches/pdet_measure.py returns, the tester's own
+`DetectorLaw`. The law and flatness rows read the dettrim bench's figures. Each run is a fresh
+session at 27 C and 1.2 V at the corner's process and passives, with 64 steps a tone period and
+reltol 1e-6. A run starts at the operating point with the tone off, so its first point is the zero
+(within 0.2 nV of a 300 ns quiet run at ss_cold), and no separate zero run is made.
 
 The bench takes the tester's voltmeter as 1 pF on each vdet pin (a pad, its protection and short
 wiring) with a high input resistance behind it, integrating each reading over 1 ms with the zero in
@@ -85,10 +90,10 @@ noise 0.021 dB.
 
 | term | what the bench takes |
 |---|---|
-| law | each detector's residuals against its own fitted law, the worst spread over every pairing of an input level with an output level |
+| law | each detector's residuals against its own law fitted without -22.5 dBm, the worst spread over every pairing of an input level with an output level, -22.5 dBm included (dettrim bench) |
 | match | the ratio of the two detectors' gains with the same -20 dBm tone at both ports, for each of 30 mismatch samples at tt |
 | loading | a bound on the change of \|S21\| from den low to den high, from the change of each port's admittance at 2.44 GHz, with S11 anywhere within the specification's -9 dB |
-| noise | the rms error of the ratio from .noise of vdet_out - vdet_ref, vdet_in - vdet_ref and vdet_out - vdet_in, weighted by the reading's transfer 4 sin^2(pi f T) sinc^2(f T), T = 1 ms; an estimate, since ngspice has no noise in transient and the tone is off |
+| noise | the rms error of the ratio from .noise of vdet_out - vdet_ref, vdet_in - vdet_ref and vdet_out - vdet_in, weighted by the reading's transfer 4 sin^2(pi f T) sinc^2(f T), T = 1 ms, on the readings of one run with the tester's two tones; an estimate, since ngspice has no noise in transient and the tone is off |
 
 Flicker noise of the followers dominates. With the zero taken one aperture before the reading, a
 1/f density K/f gives a variance of 4 ln 2 K whatever the aperture, so a longer aperture does not
