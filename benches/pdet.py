@@ -10,7 +10,7 @@ from benches.common import BenchError, Corner, figure, run
 from benches.measure import MeasureError, tone_amplitude
 from benches.pdet_measure import (available_power_w, held_out_fit, loading_error_db, match_db,
                                   noise_error_db, ratio_error_db, reading_variance, settled_mean,
-                                  settling_time, window_mean)
+                                  settled_value, settling_time, window_mean)
 from simulator.ngspice import NgspiceSession, SpiceError, analysis_temperatures
 from trim.fixture import TRIM_SUPPLY_V, TRIM_TEMPERATURE_C
 
@@ -31,6 +31,13 @@ LAW_TERMS = 3
 LEFT_OUT_DBM = -22.5
 FLATNESS_HZ = (1.6e9, 2.0e9, 2.9e9, 3.4e9)
 MATCH_DBM = -20.0
+
+# The two readings of the match run settle together, so their ratio settles long before either
+# does: at tt and ss_cold it stands within 2e-5 dB of its 300 ns value from 100 ns on, where each
+# reading is still 1 to 3 % short. The run stops at 200 ns, and the ratio over the last window
+# must agree with the window before within 0.0005 dB, 2 % of the match row.
+MATCH_RUN = 200e-9
+MATCH_TOLERANCE_DB = 5e-4
 
 # transient: a fixed number of steps a period, so that every tone is integrated alike
 POINTS_PER_PERIOD = 64
@@ -203,9 +210,25 @@ def operating_readings(points):
 
 
 def match(corner):
-    """The ratio error and the run's readings, the same tone at both ports."""
-    readings = tone_readings(corner, {port: MATCH_DBM for port in PORTS}, name="match")
-    return match_db(*own_reading(readings, "rfin"), *own_reading(readings, "rfout")), readings
+    """The ratio error with the same tone at both ports, and the zero readings (vdet_in, vdet_out)
+    at the run's start."""
+    amplitudes = [open_circuit_peak(MATCH_DBM) for _ in PORTS]
+    deck = detector_deck(corner, amplitudes, TONE_HZ)
+    waves = transient(corner, deck, "match", MATCH_RUN, 1 / TONE_HZ, TRIM_TEMPERATURE_C)
+    time = waves["time"]
+    differences = {port: waves[f"v({node})"] - waves["v(vdet_ref)"]
+                   for port, node in zip(PORTS, ("vdet_in", "vdet_out"))}
+
+    def ratio(end):
+        gains = []
+        for port in PORTS:
+            reading = window_mean(time, differences[port], end - WINDOW, end) - differences[port][0]
+            amplitude = tone_amplitude(time, waves[f"v({port})"], TONE_HZ, end - WINDOW, end)
+            gains += [reading, amplitude ** 2]
+        return match_db(*gains)
+
+    settled = settled_value(ratio, time[-1], WINDOW, MATCH_TOLERANCE_DB, name="match ratio (dB)")
+    return settled, tuple(float(differences[port][0]) for port in PORTS)
 
 
 def flatness_points(corner, points):
@@ -277,9 +300,9 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     # a mismatch sample needs only its ratio error
-    ratio, readings = match(corner)
-    figure("zero_in_mv", readings.zero_in * 1e3)
-    figure("zero_out_mv", readings.zero_out * 1e3)
+    ratio, zero = match(corner)
+    figure("zero_in_mv", zero[0] * 1e3)
+    figure("zero_out_mv", zero[1] * 1e3)
     figure("match_db", abs(ratio))
     if sample:
         return 0

@@ -44,6 +44,18 @@ def settled_mean(time, values, window, tolerance, name="settled_mean"):
     return last
 
 
+def settled_value(value_at, end, window, tolerance, name="settled_value"):
+    """A figure taken over the window that ends at `end`, checked against the window before it.
+    `value_at(stop)` gives the figure over the window that ends at stop. A figure still moving by
+    more than `tolerance` fails."""
+    last, before = float(value_at(end)), float(value_at(end - window))
+    if not (np.isfinite(last) and np.isfinite(before)):
+        raise MeasureError(f"{name}: non-finite value")
+    if abs(last - before) > tolerance:
+        raise MeasureError(f"{name}: still moving, {before:.6g} then {last:.6g}")
+    return last
+
+
 def available_power_w(dbm):
     return 1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10)
 

@@ -4,8 +4,8 @@ import pytest
 from benches.measure import MeasureError
 from benches.pdet_measure import (fit_law, flatness_db, held_out_fit, law_residuals_db,
                                   loading_error_db, match_db, noise_error_db, ratio_error_db,
-                                  reading_variance, reading_weight, settled_mean, settling_time,
-                                  window_mean)
+                                  reading_variance, reading_weight, settled_mean, settled_value,
+                                  settling_time, window_mean)
 from trim.detector import DetectorLaw
 
 TIME = np.linspace(0, 100e-9, 10001)
@@ -39,6 +39,30 @@ def test_settled_mean_fails_while_still_moving():
     reading = 1e-3 * (1 - np.exp(-TIME / 30e-9))
     with pytest.raises(MeasureError):
         settled_mean(TIME, reading, 10e-9, 1e-8)
+
+
+def settling(tau):
+    # window mean of 1 - exp(-t / tau) over the 20 ns window that ends at `stop`
+    def value_at(stop):
+        start = stop - 20e-9
+        return 1 - tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / 20e-9
+    return value_at
+
+
+def test_settled_value_takes_the_last_window():
+    assert settled_value(settling(10e-9), 200e-9, 20e-9, 1e-6) == pytest.approx(1.0, abs=1e-7)
+
+
+def test_settled_value_fails_while_still_moving():
+    # 25 ns: the last two windows differ by about 6e-4 at 200 ns
+    with pytest.raises(MeasureError, match="still moving"):
+        settled_value(settling(25e-9), 200e-9, 20e-9, 1e-4)
+    assert settled_value(settling(25e-9), 200e-9, 20e-9, 3e-3) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_settled_value_refuses_a_non_finite_figure():
+    with pytest.raises(MeasureError):
+        settled_value(lambda stop: float("nan"), 200e-9, 20e-9, 1e-4)
 
 
 POWERS = np.array([1e-5, 3e-5, 1e-4, 3e-4, 1e-3, 3e-3])

@@ -99,6 +99,50 @@ Flicker noise of the followers dominates. With the zero taken one aperture befor
 1/f density K/f gives a variance of 4 ln 2 K whatever the aperture, so a longer aperture does not
 help; averaging several tone-on and tone-off pairs would.
 
+## The detector trim's rows
+
+The dettrim bench trims one extracted part twice at 27 C and 1.2 V: once through |S21| with den
+low, as the product trim does, and once through the detectors with den high. Its rows judge the
+second trim.
+
+The detector trim aims at 2.5 dB + E, so it holds a lower bias code than the |S21| trim, 2 to 3
+codes lower at the corners run. The passband moves with the bias code, and at ss the |S21| sweep
+at bias code 7 picks frequency code 5 while the |S21| trim, at bias code 9, picks code 4. The
+frequency pick is therefore compared with an |S21| sweep at the detector trim's own held bias code.
+A neighbouring code passes only where the two |S21| midpoints lie within 10 MHz of equal distance
+from 2.44 GHz. The window is fixed, so a one-code slip on a clear pick fails. Near the centre one
+frequency code moves the midpoint by about 26 MHz.
+
+The detectors' own error shows as the midpoint error of the detector sweep against the |S21| sweep
+at the same codes. Its limit, 5 MHz, is what the flatness row's 0.1 dB allows: the earlier short
+calibration runs read 0.064 dB of flatness and gave 3.2 MHz. The held bias code must not lie above
+the |S21| trim's, because the stability rows run at the |S21| trim's code + 2. The older pair of
+bias rows stays, which compares the held code with an |S21| bias search at the detector trim's
+first frequency pick (at most 2N codes below it, never above).
+
+| row | figure | limit |
+|---|---|---|
+| dettrim_frequency_code | fc_code_ok: the pick of an \|S21\| sweep at the held bias code, or a neighbour within 10 MHz of a tie | 1 |
+| dettrim_midpoint_error | midpoint_error_mhz: detector sweep against \|S21\|, held bias code, both compared codes | 5 MHz |
+| dettrim_bias_not_above_trim | held_bias_codes_below: \|S21\| trim's held bias code less the detector trim's | at least 0 |
+| dettrim_bias_not_above, dettrim_bias_within_guard | the held bias code against an \|S21\| search at the first frequency pick | 0 to 2N below |
+| dettrim_centre_frequency and the other loss rows | the filter in normal operation at the detector trim's codes | as the locked rows |
+
+From `signoff sim signoff/antq.toml dettrim --corner CORNER` on the extracted core and detector
+pair, 2026-12-23. ss_hot and ss_cold trim at the same process and passives, so only the loss rows
+differ. ff_cold was not run with these rows.
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| \|S21\| trim: first frequency code, held frequency and bias codes | 9, 7, 12 | 6, 4, 9 | 6, 4, 9 |
+| detector trim: first frequency code, held frequency and bias codes | 9, 7, 9 | 6, 5, 7 | 6, 5, 7 |
+| pick of the \|S21\| sweep at the detector trim's bias code | 7 | 5 | 5 |
+| midpoint error | 0.52 MHz | 0.36 MHz | 0.36 MHz |
+| error of the loss reading at the held codes | 0.059 dB | 0.047 dB | 0.047 dB |
+| centre frequency at the detector trim's codes | 2448.7 MHz | 2428.2 MHz | 2431.4 MHz |
+| law error | 0.0004 dB | 0.0005 dB | 0.0005 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz | 0.038 dB | 0.022 dB | 0.022 dB |
+
 ## Results
 
 From `signoff sim signoff/antq.toml pdet --corner CORNER` on the extracted cell (Magic, capacitance
