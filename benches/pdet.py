@@ -45,8 +45,9 @@ RAMP = 1e-9
 RUN = 300e-9
 WINDOW = 20e-9
 
-# Tone step and supply current. At ss, the slowest corner, a reading settles to 1e-4 of its
-# step about 300 ns after it (the tone runs' settling check), so the final window starts there.
+# Tone step and supply current. At ss_cold, the slowest corner, a reading is within 1e-4 of its
+# final value 260 ns after the tone starts (a 300 ns run of the match tones), so the step run's
+# final window begins 300 ns after the step.
 STEP_START = 10e-9
 STEP_RUN = 360e-9
 STEP_FINAL = 50e-9
@@ -151,7 +152,7 @@ def tone_readings(corner, tones, frequency_hz=TONE_HZ, name=None):
     time = waves["time"]
 
     # The run starts at the operating point with the tone off, so its first value is the zero
-    # (within 1 nV of a quiet run's at ss_cold); a reading must have settled to 1e-4 of its step.
+    # (within 0.2 nV of a quiet run's at ss_cold); a reading must have settled to 1e-4 of its step.
     def reading(node):
         difference = waves[f"v({node})"] - waves["v(vdet_ref)"]
         step = window_mean(time, difference, time[-1] - WINDOW, time[-1]) - difference[0]
