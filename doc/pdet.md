@@ -130,36 +130,33 @@ first frequency pick (at most 2N codes below it, never above).
 
 From `signoff sim signoff/antq.toml dettrim --corner CORNER` on the extracted core and detector
 pair, 2026-12-23. ss_hot and ss_cold trim at the same process and passives, so only the loss rows
-differ. ff_cold was not run with these rows.
+differ.
 
-| figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| \|S21\| trim: first frequency code, held frequency and bias codes | 9, 7, 12 | 6, 4, 9 | 6, 4, 9 |
-| detector trim: first frequency code, held frequency and bias codes | 9, 7, 9 | 6, 5, 7 | 6, 5, 7 |
-| pick of the \|S21\| sweep at the detector trim's bias code | 7 | 5 | 5 |
-| midpoint error | 0.52 MHz | 0.36 MHz | 0.36 MHz |
-| error of the loss reading at the held codes | 0.059 dB | 0.047 dB | 0.047 dB |
-| centre frequency at the detector trim's codes | 2448.7 MHz | 2428.2 MHz | 2431.4 MHz |
-| law error | 0.0004 dB | 0.0005 dB | 0.0005 dB |
-| flatness of vdet_out, 1.6 to 3.4 GHz | 0.038 dB | 0.022 dB | 0.022 dB |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| \|S21\| trim: first frequency code, held frequency and bias codes | 9, 7, 12 | 6, 4, 9 | 6, 4, 9 | 13, 11, 15 |
+| detector trim: first frequency code, held frequency and bias codes | 9, 7, 9 | 6, 5, 7 | 6, 5, 7 | 13, 11, 13 |
+| pick of the \|S21\| sweep at the detector trim's bias code | 7 | 5 | 5 | 11 |
+| midpoint error | 0.52 MHz | 0.36 MHz | 0.36 MHz | 0.73 MHz |
+| error of the loss reading at the held codes | 0.059 dB | 0.047 dB | 0.047 dB | 0.063 dB |
+| centre frequency at the detector trim's codes | 2448.7 MHz | 2428.2 MHz | 2431.4 MHz | 2446.8 MHz |
+| law error | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
 
 ## Results
 
 From `signoff sim signoff/antq.toml pdet --corner CORNER` on the extracted cell (Magic, capacitance
-only), 2026-12-23, but the law error, the flatness and the gain, which come from the dettrim bench's
-runs of the same day. The tt column and its 30 mismatch samples and the ss_cold column come from
-the benches as committed. The ss_hot and ff_cold columns come from the bench's earlier version,
-whose step run began the tone at 50 ns and whose noise term took each port's reading with that
-port alone; at ss_cold the two versions agree within 0.0001 dB of noise and 0.01 ns of step. The
-law error and the gain at ff_cold were not rerun. Every run is at 27 C and 1.2 V at the corner's
-process and passives, but the currents, which are at the corner's supply and temperature.
+only), 2026-12-23, with the 30 mismatch samples at tt, but the law error, the flatness and the
+gain, which come from `signoff sim signoff/antq.toml dettrim --corner CORNER` of the same day.
+Every run is at 27 C and 1.2 V at the corner's process and passives, but the currents, which are at
+the corner's supply and temperature.
 
 | figure | row limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | supply current, den high | 50 uA | 9.19 uA | 5.90 uA | 3.94 uA | 14.6 uA |
 | supply current, den low | 10 nA | 1.38 nA | 1.32 nA | 0.72 nA | 1.54 nA |
 | port loading, worst port and den state | 15 fF | 14.14 fF | 14.14 fF | 14.14 fF | 14.12 fF |
-| law error, fitted without -22.5 dBm (dettrim) | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | |
+| law error, fitted without -22.5 dBm (dettrim) | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
 | flatness of vdet_out, 1.6 to 3.4 GHz (dettrim) | 0.1 dB | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
 | tone step, within 0.01 dB | 200 ns | 119 ns | 154 ns | 154 ns | 88 ns |
 | match, nominal (the layout's own asymmetry) | | 0.0011 dB | 0.0010 dB | 0.0010 dB | 0.0011 dB |
@@ -167,13 +164,13 @@ process and passives, but the currents, which are at the corner's supply and tem
 | loading error | 0.004 dB | 0.0026 dB | 0.0024 dB | 0.0024 dB | 0.0029 dB |
 | reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0163 dB | 0.0163 dB | 0.0198 dB |
 | sum with the worst sample's match | 0.054 dB | 0.039 dB | | | |
-| gain of vdet_in per squared port voltage (dettrim) | | 4.31 /V | 4.96 /V | 4.96 /V | |
-| vdet_out reading at -22.5 dBm, both tones on | | 2.38 mV | | 2.73 mV | |
+| gain of vdet_in per squared port voltage (dettrim) | | 4.31 /V | 4.96 /V | 4.96 /V | 3.90 /V |
+| vdet_out reading at -22.5 dBm, both tones on | | 2.38 mV | 2.73 mV | 2.73 mV | 2.16 mV |
 
 ss_hot and ss_cold share their process and passives, so every figure taken at 27 C and 1.2 V is
-the same at both. On one thread the pdet bench takes about 58 s of CPU a corner and 11 s a
-mismatch sample, and the dettrim bench 280 to 330 s a corner, of which about 225 s go to the 16
-detector runs and the rest to 93 to 98 AC runs of the core.
+the same at both. On one thread the pdet bench takes 56 to 59 s of CPU a corner and about 11 s a
+mismatch sample, and the dettrim bench 284 to 333 s a corner, of which about 225 s go to the 16
+detector runs and the rest to 93 to 105 AC runs of the core.
 
 ## Layout
 
