@@ -61,14 +61,19 @@ without it a tone at one port reached the other detector's gate and moved its re
 
 A reading is vdet_out - vdet_ref (or vdet_in - vdet_ref) with the tone on, less the same with the
 tone off. It rises with the square of the port's peak voltage and compresses slightly at the top
-of the range, by 8.5 % at -15 dBm against -35 dBm (extracted, tt). The tester converts a reading into a squared port voltage with
-each detector's own law, three powers of p fitted by relative error to readings at -35, -30, -25,
--22.5, -20 and -15 dBm of available power at 2.44 GHz, one port driven at a time. benches/pdet.py
-provides `detector_readings(corner, port, power_dbm, frequency_hz)` for those runs (one tone, a
-fresh session each, 27 C and 1.2 V at the corner's process and passives, readings against vdet_ref
-without the zero) and `tone_readings(corner, {})` for the zero; benches/pdet_measure.py has
-`fit_law`, whose `Law.power(reading)` inverts the law. The dettrim bench makes its own runs with
-them.
+of the range, by 8.5 % at -15 dBm against -35 dBm (extracted, tt). The tester converts a reading
+into a squared port voltage with each detector's own law, three powers of p fitted by relative
+error. The calibration runs are at -35, -30, -25, -22.5, -20 and -15 dBm of available power at
+2.44 GHz, one port driven at a time. The law is fitted to five of them and checked at the sixth,
+-22.5 dBm, so the law row sees the error between calibration points as well as at them.
+
+There is one law. The dettrim bench makes the calibration and flatness runs with the functions of
+benches/pdet.py (`law_points`, `flatness_points`, `detector_laws`), and the trim through the
+detectors uses the law that `fit_law` of benches/pdet_measure.py returns, the tester's own
+`DetectorLaw`. The law and flatness rows read the dettrim bench's figures. Each run is a fresh
+session at 27 C and 1.2 V at the corner's process and passives, with 64 steps a tone period and
+reltol 1e-6. A run starts at the operating point with the tone off, so its first point is the zero
+(within 0.2 nV of a 300 ns quiet run at ss_cold), and no separate zero run is made.
 
 The bench takes the tester's voltmeter as 1 pF on each vdet pin (a pad, its protection and short
 wiring) with a high input resistance behind it, integrating each reading over 1 ms with the zero in
@@ -79,47 +84,93 @@ moved by 0.02 %.
 ## Error terms of the loss reading
 
 The loss at 2.44 GHz is read from vdet_out and vdet_in at the tester's tone of -20 dBm at rfin, with
-rfout about 2.5 dB lower. The bench prints four error terms in dB on that ratio. The sum of the four
-is held to 0.054 dB, shared as the project's own rows: law 0.004, match 0.025, loading 0.004 and
-noise 0.021 dB.
+rfout about 2.5 dB lower. Four error terms in dB bound that ratio. The dettrim bench prints the law
+term, and the pdet bench the other three. The sum of the four is held to 0.054 dB, shared as the
+project's own rows: law 0.004, match 0.025, loading 0.004 and noise 0.021 dB.
 
 | term | what the bench takes |
 |---|---|
-| law | each detector's residuals against its own fitted law, the worst spread over every pairing of an input level with an output level |
+| law | each detector's residuals against its own law fitted without -22.5 dBm, the worst spread over every pairing of an input level with an output level, -22.5 dBm included (dettrim bench) |
 | match | the ratio of the two detectors' gains with the same -20 dBm tone at both ports, for each of 30 mismatch samples at tt |
 | loading | a bound on the change of \|S21\| from den low to den high, from the change of each port's admittance at 2.44 GHz, with S11 anywhere within the specification's -9 dB |
-| noise | the rms error of the ratio from .noise of vdet_out - vdet_ref, vdet_in - vdet_ref and vdet_out - vdet_in, weighted by the reading's transfer 4 sin^2(pi f T) sinc^2(f T), T = 1 ms; an estimate, since ngspice has no noise in transient and the tone is off |
+| noise | the rms error of the ratio from .noise of vdet_out - vdet_ref, vdet_in - vdet_ref and vdet_out - vdet_in, weighted by the reading's transfer 4 sin^2(pi f T) sinc^2(f T), T = 1 ms, on the readings of one run with the tester's two tones; an estimate, since ngspice has no noise in transient and the tone is off |
 
 Flicker noise of the followers dominates. With the zero taken one aperture before the reading, a
 1/f density K/f gives a variance of 4 ln 2 K whatever the aperture, so a longer aperture does not
 help; averaging several tone-on and tone-off pairs would.
 
+## The detector trim's rows
+
+The dettrim bench trims one extracted part twice at 27 C and 1.2 V: once through |S21| with den
+low, as the product trim does, and once through the detectors with den high. Its rows judge the
+second trim.
+
+The detector trim aims at 2.5 dB + E, so it holds a lower bias code than the |S21| trim, 2 to 3
+codes lower at the corners run. The passband moves with the bias code, and at ss the |S21| sweep
+at bias code 7 picks frequency code 5 while the |S21| trim, at bias code 9, picks code 4. The
+frequency pick is therefore compared with an |S21| sweep at the detector trim's own held bias code.
+A neighbouring code passes only where the two |S21| midpoints lie within 10 MHz of equal distance
+from 2.44 GHz. The window is fixed, so a one-code slip on a clear pick fails. Near the centre one
+frequency code moves the midpoint by about 26 MHz.
+
+The detectors' own error shows as the midpoint error of the detector sweep against the |S21| sweep
+at the same codes. Its limit, 5 MHz, is what the flatness row's 0.1 dB allows: the earlier short
+calibration runs read 0.064 dB of flatness and gave 3.2 MHz. The held bias code must not lie above
+the |S21| trim's, because the stability rows run at the |S21| trim's code + 2. The older pair of
+bias rows stays, which compares the held code with an |S21| bias search at the detector trim's
+first frequency pick (at most 2N codes below it, never above).
+
+| row | figure | limit |
+|---|---|---|
+| dettrim_frequency_code | fc_code_ok: the pick of an \|S21\| sweep at the held bias code, or a neighbour within 10 MHz of a tie | 1 |
+| dettrim_midpoint_error | midpoint_error_mhz: detector sweep against \|S21\|, held bias code, both compared codes | 5 MHz |
+| dettrim_bias_not_above_trim | held_bias_codes_below: \|S21\| trim's held bias code less the detector trim's | at least 0 |
+| dettrim_bias_not_above, dettrim_bias_within_guard | the held bias code against an \|S21\| search at the first frequency pick | 0 to 2N below |
+| dettrim_centre_frequency and the other loss rows | the filter in normal operation at the detector trim's codes | as the locked rows |
+
+From `signoff sim signoff/antq.toml dettrim --corner CORNER` on the extracted core and detector
+pair, 2026-12-23. ss_hot and ss_cold trim at the same process and passives, so only the loss rows
+differ.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| \|S21\| trim: first frequency code, held frequency and bias codes | 9, 7, 12 | 6, 4, 9 | 6, 4, 9 | 13, 11, 15 |
+| detector trim: first frequency code, held frequency and bias codes | 9, 7, 9 | 6, 5, 7 | 6, 5, 7 | 13, 11, 13 |
+| pick of the \|S21\| sweep at the detector trim's bias code | 7 | 5 | 5 | 11 |
+| midpoint error | 0.52 MHz | 0.36 MHz | 0.36 MHz | 0.73 MHz |
+| error of the loss reading at the held codes | 0.059 dB | 0.047 dB | 0.047 dB | 0.063 dB |
+| centre frequency at the detector trim's codes | 2448.7 MHz | 2428.2 MHz | 2431.4 MHz | 2446.8 MHz |
+| law error | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
+
 ## Results
 
 From `signoff sim signoff/antq.toml pdet --corner CORNER` on the extracted cell (Magic, capacitance
-only), 2026-12-23. The law, flatness, step, loading and noise runs are at 27 C and 1.2 V at the
-corner's process and passives; the currents are at the corner's supply and temperature.
+only), 2026-12-23, with the 30 mismatch samples at tt, but the law error, the flatness and the
+gain, which come from `signoff sim signoff/antq.toml dettrim --corner CORNER` of the same day.
+Every run is at 27 C and 1.2 V at the corner's process and passives, but the currents, which are at
+the corner's supply and temperature.
 
 | figure | row limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | supply current, den high | 50 uA | 9.19 uA | 5.90 uA | 3.94 uA | 14.6 uA |
 | supply current, den low | 10 nA | 1.38 nA | 1.32 nA | 0.72 nA | 1.54 nA |
 | port loading, worst port and den state | 15 fF | 14.14 fF | 14.14 fF | 14.14 fF | 14.12 fF |
-| law error | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
-| flatness of vdet_out, 1.6 to 3.4 GHz | 0.1 dB | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
+| law error, fitted without -22.5 dBm (dettrim) | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz (dettrim) | 0.1 dB | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
 | tone step, within 0.01 dB | 200 ns | 119 ns | 154 ns | 154 ns | 88 ns |
 | match, nominal (the layout's own asymmetry) | | 0.0011 dB | 0.0010 dB | 0.0010 dB | 0.0011 dB |
 | match, worst of 30 samples | 0.025 dB | 0.0179 dB | | | |
 | loading error | 0.004 dB | 0.0026 dB | 0.0024 dB | 0.0024 dB | 0.0029 dB |
 | reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0163 dB | 0.0163 dB | 0.0198 dB |
 | sum with the worst sample's match | 0.054 dB | 0.039 dB | | | |
-| gain of vdet_in per squared port voltage | | 4.31 /V | 4.96 /V | 4.96 /V | 3.90 /V |
-| vdet_out reading at -22.5 dBm | | 2.38 mV | 2.73 mV | 2.73 mV | 2.16 mV |
+| gain of vdet_in per squared port voltage (dettrim) | | 4.31 /V | 4.96 /V | 4.96 /V | 3.90 /V |
+| vdet_out reading at -22.5 dBm, both tones on | | 2.38 mV | 2.73 mV | 2.73 mV | 2.16 mV |
 
 ss_hot and ss_cold share their process and passives, so every figure taken at 27 C and 1.2 V is
-the same at both. The tt column and its 30 samples come from the run with 250 ns tone runs; the
-other corners ran the bench as committed, with 300 ns runs. The bench takes about 3.5 minutes a
-corner for the nominal run and about 20 s a mismatch sample, on one thread.
+the same at both. On one thread the pdet bench takes 56 to 59 s of CPU a corner and about 11 s a
+mismatch sample, and the dettrim bench 284 to 333 s a corner, of which about 225 s go to the 16
+detector runs and the rest to 93 to 105 AC runs of the core.
 
 ## Layout
 
