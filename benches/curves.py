@@ -41,6 +41,10 @@ CODE_MAP = Layout("code_map.csv", ("frequency_code", "bias_code", "midpoint_mhz"
                   integers=("frequency_code", "bias_code"))
 MODEL_TEMPERATURE = Layout("temperature.csv", ("temperature_c", "midpoint_mhz", "bw3db_mhz", "loss_db"),
                            increasing="temperature_c")
+# the detector runs of the dettrim bench at 27 C and 1.2 V, each port driven alone
+DETECTOR_LAW = Layout("detector_law.csv", ("power_dbm", "rfin_reading_v", "rfout_reading_v"),
+                      increasing="power_dbm")
+DETECTOR_FLATNESS = Layout("detector_flatness.csv", ("frequency_hz", "relative_db"), increasing="frequency_hz")
 # one file for each corner, named after it
 COMPRESSION = Layout(None, ("pin_dbm", "pout_dbm", "gain_db"), increasing="pin_dbm")
 

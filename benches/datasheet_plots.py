@@ -10,7 +10,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 from matplotlib.ticker import FuncFormatter
 
-from benches.curves import (DAC_CURRENT, DAC_DNL, MODEL_S21, MODEL_TEMPERATURE, RE_ZIN, SPARAMETERS,
+from benches.curves import (DAC_CURRENT, DAC_DNL, DETECTOR_FLATNESS, DETECTOR_LAW, MODEL_S21, MODEL_TEMPERATURE, RE_ZIN, SPARAMETERS,
                             CurveError, code_map, compression_curves, every_curve,
                             nominal_curves, nominal_runs, read_curve, run_folders, trim_paths)
 from benches.compression import input_compression_point
@@ -201,6 +201,22 @@ def draw_code_map(maps, held, path):
     return save(figure, path)
 
 
+def draw_detector(laws, flatness, path):
+    figure, (left, right) = new_figure(3.0, panels=2)
+    for corner, curve in laws.items():
+        left.semilogy(curve["power_dbm"], curve["rfin_reading_v"] * 1e3, color=colour(corner), marker=".")
+        left.semilogy(curve["power_dbm"], curve["rfout_reading_v"] * 1e3, color=colour(corner), marker=".",
+                      linestyle="--")
+    left.set_xlabel("available power at the port (dBm)")
+    left.set_ylabel("reading above zero (mV)")
+    corner_legend(left, laws, [("vdet_in", "-", None), ("vdet_out", "--", None)], loc="upper left")
+    for corner, curve in flatness.items():
+        right.plot(curve["frequency_hz"] / 1e9, curve["relative_db"], color=colour(corner), marker=".")
+    right.set_xlabel("frequency (GHz)")
+    right.set_ylabel("vdet_out per squared volt, against 2.44 GHz (dB)")
+    return save(figure, path)
+
+
 def draw_temperature(curve, path):
     figure, (left, right) = new_figure(3.0, panels=2)
     left.plot(curve["temperature_c"], curve["midpoint_mhz"], color="black", marker=".")
@@ -224,6 +240,8 @@ def draw_all(folders, compression, out, model_map=None, model_temperature=None):
     currents = every_curve(folders, "dac", DAC_CURRENT)
     dnls = every_curve(folders, "dac", DAC_DNL)
     model = nominal_curves(folders, "model", MODEL_S21)
+    laws = nominal_curves(folders, "dettrim", DETECTOR_LAW)
+    flatness = nominal_curves(folders, "dettrim", DETECTOR_FLATNESS)
     if model_map:
         maps = {corner: code_map(run) for corner, run in nominal_runs(run_folders(model_map), "code_map").items()}
         if "tt" not in maps:
@@ -249,6 +267,7 @@ def draw_all(folders, compression, out, model_map=None, model_temperature=None):
         draw_re_zin(re_zin, out / "re_zin.png"),
         draw_compression(power, points, out / "compression.png"),
         draw_dac(currents, dnls, out / "dac.png"),
+        draw_detector(laws, flatness, out / "detector.png"),
     ]
 
 

@@ -6,8 +6,10 @@ import sys
 import numpy as np
 
 from benches.common import BenchError, Corner, ROOT, figure, hold_codes, move_to_corner, run
+from benches.curves import DETECTOR_FLATNESS, DETECTOR_LAW, write_curve
 from benches.detector_runs import detector_transfers
 from benches.measure import value_at, worst_in_band
+from benches.pdet import LAW_DBM
 from simulator.ngspice import NgspiceSession
 from trim.detector import (GUARD_BAND_DB, DetectorInstrument, DetectorTester, guard_band_codes,
                            incident_amplitude)
@@ -167,6 +169,18 @@ def loss_rows_at(session, corner, fc, bc):
     session.command("destroy all")
 
 
+def write_detector_curves(folder, transfers):
+    """Each detector's reading against available power, and the output detector's flatness."""
+    x_in, readings_in = transfers.points["in"]
+    x_out, readings_out = transfers.points["out"]
+    if readings_in.size != len(LAW_DBM) or readings_out.size != len(LAW_DBM):
+        raise BenchError("the law runs do not match the law's levels")
+    write_curve(folder, DETECTOR_LAW, power_dbm=LAW_DBM, rfin_reading_v=readings_in,
+                rfout_reading_v=readings_out)
+    frequencies, factors = transfers.flatness
+    write_curve(folder, DETECTOR_FLATNESS, frequency_hz=frequencies, relative_db=10 * np.log10(factors))
+
+
 def main():
     corner = Corner.from_environment()
     calibration = detector_transfers(corner)
@@ -176,6 +190,7 @@ def main():
     figure("gain_rfout_per_v2", calibration.law_out.slope)
     for port, reading in calibration.operating.items():
         figure(f"reading_{port}_mv", reading * 1e3)
+    write_detector_curves(corner.workdir, calibration.transfers)
 
     deck = filter_deck(corner.header, corner.netlist, ROOT)
     with NgspiceSession(deck, corner.workdir, corner.workdir / "dettrim.log") as session:

@@ -1,9 +1,12 @@
 import numpy as np
 import pytest
 
+from benches.common import BenchError
+from benches.curves import DETECTOR_FLATNESS, DETECTOR_LAW, read_curve
 from benches.detector_runs import Transfers
 from benches.dettrim import (NEAR_TIE_MHZ, S11_RESIDUAL, SimulatedDetectors, frequency_code_ok,
-                             tone_index)
+                             tone_index, write_detector_curves)
+from benches.pdet import LAW_DBM
 from trim.measure import MeasurementError
 from trim.procedure import SWEEP_TONES_HZ
 
@@ -142,3 +145,26 @@ def test_the_window_is_fixed_at_10_mhz():
 def test_garbled_input_fails(chosen, reference, midpoints):
     with pytest.raises(MeasurementError):
         frequency_code_ok(chosen, reference, midpoints)
+
+
+# the detector curves left for the datasheet
+
+def six_level_transfers(readings_in, readings_out):
+    x = np.logspace(-5, 0, 6)
+    return Transfers((0.0, 0.0), {"out": (x, readings_out), "in": (x, readings_in)}, FLAT)
+
+
+def test_detector_curves_keep_each_port_in_its_column(tmp_path):
+    x = np.logspace(-5, 0, 6)
+    write_detector_curves(tmp_path, six_level_transfers(0.2 * x, 0.4 * x))
+    law = read_curve(tmp_path / DETECTOR_LAW.file, DETECTOR_LAW)
+    assert list(law["power_dbm"]) == list(LAW_DBM)
+    assert law["rfin_reading_v"] == pytest.approx(0.2 * x, rel=1e-8)
+    assert law["rfout_reading_v"] == pytest.approx(0.4 * x, rel=1e-8)
+    flat = read_curve(tmp_path / DETECTOR_FLATNESS.file, DETECTOR_FLATNESS)
+    assert flat["relative_db"] == pytest.approx(10 * np.log10([0.98, 1.0, 1.02]), abs=1e-8)
+
+
+def test_detector_curves_need_one_reading_a_level(tmp_path):
+    with pytest.raises(BenchError, match="levels"):
+        write_detector_curves(tmp_path, transfers())
