@@ -5,7 +5,8 @@
 # rppd output resistor at the other. ref and out are mirror images of bias and in, so the
 # layout is symmetric about the centre line. Two rows of 8 um MIMs cover the devices: the
 # port capacitors sit in the lower row at the side edges, away from other wiring, and CF of
-# each branch spans several plates joined on TopMetal1.
+# each branch spans several plates joined on TopMetal1. Above the vdd bus, each branch's
+# follower drain has its own switch to vdd and pull-down to vss on the rhigh side.
 namespace eval pdet {
     variable width 60.0
     variable height 22.0
@@ -90,6 +91,8 @@ proc draw_antq_pdet {} {
     set riso [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.5 bar 0 guard 0]
     set small_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
     set small_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
+    set switch_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
+    set pull_down [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 0 botc 1 {*}$plain]
     set mim [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
     load antq_pdet
 
@@ -146,6 +149,7 @@ proc draw_antq_pdet {} {
     draw_pdet_plates
     draw_pdet_bias
     draw_pdet_enable $small_n $small_p
+    draw_pdet_switches $switch_p $pull_down
 
     label_ports [pdet_pins]
     finish antq_pdet
@@ -234,10 +238,6 @@ proc draw_pdet_followers {} {
         }
         pdet::rect $column m2 8.44 [expr {$sink_via - 0.15}] 8.64 $riso_head
 
-        # drain strip (left) to the vdd bus
-        pdet::via $column via1 5.095 $vdd_y
-        pdet::via $column via2 5.095 $vdd_y
-
         # gate bar to the riser at the column's edge and down to the rhigh bar's lower head
         pdet::rect $column m2 1.45 [expr {$gate_y - 0.15}] 5.5 [expr {$gate_y + 0.15}]
         pdet::rect $column m2 0.57 $head_bottom 1.65 $head_top
@@ -249,7 +249,7 @@ proc draw_pdet_followers {} {
     }
     pdet::rect 2 m2 1.45 $head_bottom 1.65 11.8
 
-    # vdd bus over the follower drains, on to the pin and the enable devices
+    # vdd bus under the drain switches, on to the pin and the enable devices
     rect m3 [pdet::x 0 3.0] [expr {$vdd_y - 0.25}] [pdet::x 5 4.0] [expr {$vdd_y + 0.25}]
 }
 
@@ -395,6 +395,49 @@ proc draw_pdet_enable {small_n small_p} {
     rect m3 1.8 17.75 7.8 18.05
     via via2 1.95 17.9
     rect m2 1.85 17.75 2.05 20.425
+}
+
+# Drain switches of in, ref and out, between the rhigh bar and the follower: MPD in a well of
+# its own above the vdd bus with the tap below it, MND above it with its source up to the ring.
+# Both gates share one Metal1 line, which denb reaches from a Metal3 bar along the row at the
+# height of the enable devices' denb bar.
+proc draw_pdet_switches {switch_p pull_down} {
+    namespace upvar pdet vdd_y vdd_y height height ring ring
+    set x 3.0
+    set switch_y 15.0
+    set pull_down_y 17.6
+    set denb_y 17.1
+
+    foreach column {1 2 4} branch {IN REF OUT} {
+        place $switch_p MPD$branch [pdet::x $column $x] $switch_y
+        place $pull_down MND$branch [pdet::x $column $x] $pull_down_y
+
+        # well and its tap, tied with MPD's source to the vdd bus
+        pdet::rect $column nwell 2.1 12.45 3.9 16.45
+        pdet::rect $column nsd 2.35 12.75 2.95 13.25
+        pdet::rect $column nsc 2.5 12.9 2.8 13.1
+        pdet::rect $column m1 2.35 12.75 2.95 13.25
+        pdet::rect $column m1 2.615 12.25 2.875 14.0
+        pdet::via $column via1 2.745 $vdd_y
+        pdet::via $column via2 2.745 $vdd_y
+
+        # drains: MPD's below, MND's above, onto the follower's drain strip
+        pdet::rect $column m1 3.125 14.75 5.225 15.05
+        pdet::rect $column m1 3.125 17.55 5.225 17.85
+        pdet::rect $column m1 4.965 17.2 5.225 17.85
+
+        # gates on denb
+        pdet::rect $column m1 2.87 16.045 3.13 17.305
+        pdet::via $column via1 $x 16.65
+        pdet::via $column via2 $x 16.65
+        pdet::rect $column m3 2.85 16.5 3.15 [expr {$denb_y + 0.15}]
+
+        # MND's source up to the ring
+        pdet::rect $column m1 2.615 17.8 2.875 [expr {$height - $ring + 0.05}]
+    }
+
+    # denb from the enable devices' bar along the row
+    rect m3 8.4 [expr {$denb_y - 0.15}] [pdet::x 4 2.85] [expr {$denb_y + 0.15}]
 }
 
 # pins in the schematic's order: name layer x0 y0 x1 y1

@@ -79,7 +79,7 @@ C {lab_pin.sym} 100 130 0 0 {name=l38 sig_type=std_logic lab=gin}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MFIN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 210 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 210 0 1 {name=l39 sig_type=std_logic lab=din}
 C {lab_pin.sym} 180 240 0 0 {name=l40 sig_type=std_logic lab=gin}
 C {lab_pin.sym} 220 270 0 1 {name=l41 sig_type=std_logic lab=sin}
 C {lab_pin.sym} 220 240 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 500 130 0 0 {name=l60 sig_type=std_logic lab=gout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MFOUT l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 620 210 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 210 0 1 {name=l61 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 580 240 0 0 {name=l62 sig_type=std_logic lab=gout}
 C {lab_pin.sym} 620 270 0 1 {name=l63 sig_type=std_logic lab=sout}
 C {lab_pin.sym} 620 240 0 1 {name=l64 sig_type=std_logic lab=vss}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 900 130 0 0 {name=l82 sig_type=std_logic lab=gref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 240 0 0 {name=MFREF l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1020 210 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 210 0 1 {name=l83 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 980 240 0 0 {name=l84 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 1020 270 0 1 {name=l85 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 1020 240 0 1 {name=l86 sig_type=std_logic lab=vss}
@@ -178,8 +178,52 @@ C {lab_pin.sym} 1180 410 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1120 240 0 0 {name=RIREF w=0.5u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 210 0 0 {name=l99 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 1120 270 0 0 {name=l100 sig_type=std_logic lab=vdet_ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MPDIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 130 0 1 {name=l101 sig_type=std_logic lab=din}
+C {lab_pin.sym} 1380 100 0 0 {name=l102 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1420 70 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 100 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MNDIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1420 210 0 1 {name=l105 sig_type=std_logic lab=din}
+C {lab_pin.sym} 1380 240 0 0 {name=l106 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1420 270 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 240 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MPDOUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 130 0 1 {name=l109 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 1580 100 0 0 {name=l110 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1620 70 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 100 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNDOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 210 0 1 {name=l113 sig_type=std_logic lab=dout}
+C {lab_pin.sym} 1580 240 0 0 {name=l114 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1620 270 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 240 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MPDREF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 130 0 1 {name=l117 sig_type=std_logic lab=dref}
+C {lab_pin.sym} 1780 100 0 0 {name=l118 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1820 70 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 100 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MNDREF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 210 0 1 {name=l121 sig_type=std_logic lab=dref}
+C {lab_pin.sym} 1780 240 0 0 {name=l122 sig_type=std_logic lab=denb}
+C {lab_pin.sym} 1820 270 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 240 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {den high powers the pair and the replica; den low turns RB's feed off and pulls
-nbias to vss, so every gate sits at vss through its RG and the followers are off} -400 -440 0 0 0.2 0.2 {}
+nbias to vss, so every gate sits at vss through its RG and the followers are off, and it
+opens MPD and lets MND pull each follower's drain to vss, so no follower holds the supply
+across its gate while a tone couples in through CC} -400 -460 0 0 0.2 0.2 {}
 T {MPI MNI: local inverter, minimum size
 since it is static} -20 -400 0 0 0.2 0.2 {}
 T {MPE: bias switch, 1 um,
@@ -205,3 +249,8 @@ threshold spread moves the branch current little; the reading moves about 0.5 % 
 branch current, the main mismatch term} -400 700 0 0 0.2 0.2 {}
 T {CF: two 96 fF plates hold the source at RF ground; the 2f current into CF sets the tilt
 from 1.6 to 3.4 GHz. RI: about 2 kohm keeps the vdet pin's load off CF at RF} -400 760 0 0 0.2 0.2 {}
+T {MPD: 2 um, about 1 kohm on, so the drain stays close to an RF ground: the gate's
+load rises by about 0.2 fF and the gain falls by about 1 %; a wider switch leaks more
+with den low and moves the port's admittance more between den states} 1380 -60 0 0 0.2 0.2 {}
+T {MND: minimum size, since it only holds the drain at vss against
+MPD's leakage and the few tens of mV coupled through MF's Cgd} 1380 320 0 0 0.2 0.2 {}
