@@ -42,6 +42,9 @@ STEP_RUN = 450e-9
 STEP_FINAL = 50e-9
 STEP_TOLERANCE = 10 ** (0.01 / 10) - 1
 DEN_FALL = 150e-9
+# the tester reads 1 us after den rises
+DEN_RISE = 50e-9
+RISE_RUN = DEN_RISE + 1.1e-6
 CURRENT_RUN = 300e-9
 CURRENT_WINDOW = 50e-9
 
@@ -72,7 +75,8 @@ def detector_deck(corner, amplitudes=(0.0, 0.0), frequency_hz=TONE_HZ, tone_star
                   temperature_c=TRIM_TEMPERATURE_C, supply_v=TRIM_SUPPLY_V, den="high",
                   ac_port=None, save=True):
     """antq_pdet with each port driven through 50 ohm and terminated in 50 ohm, the filter's
-    port at match. den is "high", "low" or "fall" (at DEN_FALL, 1 ns edge)."""
+    port at match. den is "high", "low", "fall" (at DEN_FALL) or "rise" (at DEN_RISE), with
+    1 ns edges."""
     lines = [
         "* antq_pdet between 50 ohm ports",
         f".include {corner.header}",
@@ -84,9 +88,10 @@ def detector_deck(corner, amplitudes=(0.0, 0.0), frequency_hz=TONE_HZ, tone_star
         f"Vsup vdd 0 {supply_v:g}",
     ]
     level = {"high": f"{supply_v:g}", "low": "0",
-             "fall": f"pwl(0 {supply_v:g} {DEN_FALL:g} {supply_v:g} {DEN_FALL + 1e-9:g} 0)"}
+             "fall": f"pwl(0 {supply_v:g} {DEN_FALL:g} {supply_v:g} {DEN_FALL + 1e-9:g} 0)",
+             "rise": f"pwl(0 0 {DEN_RISE:g} 0 {DEN_RISE + 1e-9:g} {supply_v:g})"}
     if den not in level:
-        raise BenchError(f"den must be high, low or fall, not {den!r}")
+        raise BenchError(f"den must be high, low, fall or rise, not {den!r}")
     lines.append(f"Vden den 0 {level[den]}")
 
     for port, amplitude in zip(PORTS, amplitudes):
@@ -198,14 +203,27 @@ def flatness(corner, zero, points):
     return flatness_db(*zip(*gains))
 
 
+def settling(corner, deck, name, start, stop):
+    """Time from `start` until both readings stay within 0.01 dB of their final values."""
+    waves = transient(corner, deck, name, stop, 1 / TONE_HZ, TRIM_TEMPERATURE_C)
+    return max(settling_time(waves["time"], waves[f"v({node})"] - waves["v(vdet_ref)"], start,
+                             1 / TONE_HZ, STEP_TOLERANCE, STEP_FINAL, name=f"{name} {node}")
+               for node in ("vdet_in", "vdet_out"))
+
+
 def step_response(corner):
-    """Time for each reading to settle within 0.01 dB after both tones start."""
+    """Settling after both tones start."""
     amplitudes = [open_circuit_peak(OPERATING_DBM[port]) for port in PORTS]
     deck = detector_deck(corner, amplitudes, TONE_HZ, tone_start=STEP_START)
-    waves = transient(corner, deck, "step", STEP_RUN, 1 / TONE_HZ, TRIM_TEMPERATURE_C)
-    return max(settling_time(waves["time"], waves[f"v({node})"] - waves["v(vdet_ref)"], STEP_START,
-                             1 / TONE_HZ, STEP_TOLERANCE, STEP_FINAL, name=f"step {node}")
-               for node in ("vdet_in", "vdet_out"))
+    return settling(corner, deck, "step", STEP_START, STEP_RUN)
+
+
+def rise_response(corner):
+    """Settling after den rises with both tones already on. With den low every node of the
+    pair sits at vss, so the step is the whole reading."""
+    amplitudes = [open_circuit_peak(OPERATING_DBM[port]) for port in PORTS]
+    deck = detector_deck(corner, amplitudes, TONE_HZ, den="rise")
+    return settling(corner, deck, "rise", DEN_RISE, RISE_RUN)
 
 
 def supply_currents(corner):
@@ -276,6 +294,7 @@ def main():
     figure("flatness_db", flatness(corner, zero, points))
 
     figure("step_ns", step_response(corner) * 1e9)
+    figure("den_rise_ns", rise_response(corner) * 1e9)
 
     high, low = supply_currents(corner)
     figure("current_high_ua", high * 1e6)

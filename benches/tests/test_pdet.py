@@ -40,6 +40,13 @@ def test_the_current_deck_runs_at_the_corner_and_drops_den():
     assert "Vden den 0 pwl(0 1.08 1.5e-07 1.08 1.51e-07 0)" in deck
 
 
+def test_the_rise_deck_raises_den_under_both_tones_and_runs_past_the_tester_s_wait():
+    deck = pdet.detector_deck(CORNER, (0.1, 0.05), 2.44e9, den="rise")
+    assert "Vden den 0 pwl(0 0 5e-08 0 5.1e-08 1.2)" in deck
+    assert "v = 0.1 * sin" in deck and "v = 0.05 * sin" in deck
+    assert pdet.RISE_RUN - pdet.DEN_RISE >= 1e-6 + pdet.STEP_FINAL
+
+
 def test_a_bad_den_state_fails():
     with pytest.raises(BenchError):
         pdet.detector_deck(CORNER, den="half")

@@ -156,7 +156,7 @@ one libngspice session, so a mismatch sample keeps its draw through the trim.
 | dac | deck: a transient staircase of the 32 codes, antq_bias loaded by both cells | dac_dnl |
 | capbank | deck: the bank's capacitance, steps and Q per code at 2.44 GHz, and its off switches under RF swing | none, a design bench |
 | settle | command: trim, then antq_resonators with its inductors without RF: the loop gates 5 us after a bias-code step and the bank switch nodes 1 us after a frequency-code step, turned into dB through the AC sensitivity of \|S21\| | settle_bias, settle_frequency |
-| pdet | command: antq_pdet alone, each port through 50 ohm: law, flatness, zero, step response, current, ratio error under mismatch and reading noise | the detector rows (detector design note) |
+| pdet | command: antq_pdet alone, each port through 50 ohm: law, flatness, zero, step response, settling after den rises, current, ratio error under mismatch and reading noise | the detector rows (detector design note) |
 | dettrim | command: the production trim through the detector tester on the extracted core's AC response and the detectors' law from short runs of antq_pdet, against the \|S21\| trim on the same part, then the loss rows at its own codes | dettrim_* |
 | stress | command: trim, then 2.44, 1.9 and 5.5 GHz tones on the whole filter, bisection on the available power against every device's rated voltage | rf_input_rating |
 | model | command: trim, then block runs of the extracted resonators (every bias code), bank (every frequency code) and core (held codes) at the corner, the Verilog-A model fitted to them, and model and transistors compared at the held codes | model_agreement |
