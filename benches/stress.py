@@ -22,8 +22,8 @@ from simulator.ngspice import NgspiceSession
 # in band, and the blockers below and above it
 TONES_HZ = (2.44e9, 1.9e9, 5.5e9)
 # The datasheet's RF input rating at 2.44 GHz, where the compression sweep stops: the least
-# rating over the corners (ff_cold), which sits under the row's 0 dBm until the bank is mended.
-RATED_INPUT_DBM = -3.75
+# rating of the corners run since the detector's drain switches (ff_cold; tt gives +3.75 dBm).
+RATED_INPUT_DBM = 1.25
 BRACKET_DBM = (-10.0, 10.0)
 SESSIONS = 4
 SWEEP_DBM = tuple(range(-20, 11, 2))

@@ -149,3 +149,16 @@ run on a copy of the extracted ff_cold netlist, none of them drawn or committed:
 
 The RF input rating design note has the figures and the mends we propose. The row stays missed at
 ff_cold.
+
+## Detector follower over its rating with den low
+
+Once the bank's divider and M1's drain resistor were drawn and the detector pair was in the core,
+the clean-clone CI run put the RF input rating at -1.25 dBm at tt and -3.75 dBm at ff_cold, under
+the row's 0 dBm, and the detector's input follower MFIN set it at every corner and tone. With den
+low its gate rested at vss behind CC while its drain stayed on vdd, so the tone coupled onto the
+gate added to the whole supply across gate and drain (1.64 V at -2.5 dBm and 5.5 GHz at ff_cold).
+The stress runs of the mends had been made before the pair was in the core, so none had seen it.
+Each follower's drain now has a switch of its own to vdd, which den low opens, and a pull-down to
+vss, so every terminal rests at vss and MFIN sees only the coupled swing, 0.42 V at 0 dBm. The
+rating is now +3.75 dBm at tt and +1.25 dBm at ff_cold, set by M1 (RF input rating design note,
+The detector's input follower). ss_hot and ss_cold have not been rerun.

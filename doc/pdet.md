@@ -5,7 +5,8 @@ radio's own LNA, so no instrument reaches it; in trim mode (den high) two matche
 one on each port, turn the tone at rfin and at rfout into DC voltages. The frequency sweep reads
 vdet_out alone, and the loss at 2.44 GHz is the ratio of the two readings. A replica without RF
 gives vdet_ref, and every reading is taken against it. With den low the cell draws only leakage and
-its gates rest at vss, so the ports see a small linear capacitance.
+every terminal of each follower rests at vss, so the ports see a small linear capacitance and a
+strong tone at a port reaches a follower only as the swing coupled onto its gate.
 
 | port | direction | function |
 |---|---|---|
@@ -26,12 +27,13 @@ threshold only sets the DC level, which the zero reading removes. RI, a small rp
 source voltage out to the pin.
 
 ```
-  rfin ──||── gin ──┬── MFIN (drain vdd)          vdet_in
+  rfin ──||── gin ──┬── MFIN (drain din)          vdet_in
          CC         │      source sin ──┬── RI ──
                    RG                   CF       nsink ── MSINA/MSINB ── vss
                     │
   nbias ────────────┴──── (RG of out and ref; CB to vss)
   ntop ── RB1 ── RB2 ── nbias ── MBF (diode) ── nsink ── MBSA/MBSB (diode)
+  vdd ── MPDIN ── din ── MNDIN ── vss                  (dout and dref alike)
 ```
 
 The bias stack is one follower (MBF) on one sink (MBSA, MBSB), both diode connected and fed from
@@ -40,6 +42,17 @@ source settles close to nsink, which leaves each sink at Vds = Vgs and in satura
 sinks are 0.8 times the stack's, so at tt and 1.2 V each branch carries about 2.2 uA and the stack
 2.7 uA, 9.2 uA in all. den drives a local inverter: with den low, MPE cuts RB's feed and MNB pulls nbias to
 vss, every gate follows through its RG, and nsink falls through MBS.
+
+Each follower's drain reaches vdd through a switch of its own (MPD), and with den low MND pulls
+it to vss instead. Gate, drain, source and bulk of every follower then rest at vss, so a tone at
+the port appears across MFIN or MFOUT only as the swing that CC couples onto the gate, about 0.9 of
+the port's voltage. With the drain on vdd that swing added to the whole supply across gate and
+drain, and MFIN set the RF input rating (RF input rating design note). The replica has the same
+switch, so the three branches stay alike, and no drain node is shared, so a tone at one port cannot
+reach the other detector through it. MPD's on-resistance, about 1 kohm, leaves the drain slightly
+off RF ground: on the schematic at tt it lowers the gain by 0.8 % and adds 0.2 fF to the port's
+load with den high. With den low the drain at vss adds 0.45 fF, because the gate's overlap
+capacitance to a drain at its own level is higher.
 
 The replica is the same branch with CC to vss. CB decouples nbias, because the three RGs meet there:
 without it a tone at one port reached the other detector's gate and moved its reading.
@@ -56,6 +69,8 @@ without it a tone at one port reached the other detector's gate and moved its re
 | RB1, RB2 | rhigh 0.5 x 18 um each | about 100 kohm | set the stack's current |
 | CB | cap_cmim 8 x 8 um | 96 fF | nbias at RF ground |
 | MPI, MNI, MPE, MNB | minimum | | den inverter, RB's switch, nbias pull-down |
+| MPD (MPDIN, MPDOUT, MPDREF) | sg13_lv_pmos 2 um, L 0.13 um | about 1 kohm on | the drain stays close to RF ground, so the gain falls by under 1 %; a wider switch leaks more with den low and moves the port's admittance more between den states |
+| MND (MNDIN, MNDOUT, MNDREF) | minimum | | holds the drain at vss with den low against MPD's leakage and the swing coupled through MF's gate-drain capacitance |
 
 ## Reading the detectors
 
@@ -121,6 +136,34 @@ the same at both. The tt column and its 30 samples come from the run with 250 ns
 other corners ran the bench as committed, with 300 ns runs. The bench takes about 3.5 minutes a
 corner for the nominal run and about 20 s a mismatch sample, on one thread.
 
+The table above predates the drain switches (MPD and MND). The nominal run at tt was repeated
+before and after them on 2026-12-23 (`signoff sim signoff/antq.toml pdet --corner tt --samples 0
+-j 1`, extracted, 300 ns tone runs). The other corners and the mismatch samples have not been rerun
+with the switches.
+
+| figure | row limit | tt before | tt with the switches |
+|---|---|---|---|
+| supply current, den high | 50 uA | 9.19 uA | 9.19 uA |
+| supply current, den low | 10 nA | 1.38 nA | 0.69 nA |
+| port loading, worst port and den state | 15 fF | 14.14 fF | 14.29 fF |
+| law error | 0.004 dB | 0.0004 dB | 0.0004 dB |
+| flatness of vdet_out, 1.6 to 3.4 GHz | 0.1 dB | 0.038 dB | 0.048 dB |
+| tone step, within 0.01 dB | 200 ns | 119 ns | 119 ns |
+| den rise, within 0.01 dB | | not run | 297 ns |
+| match, nominal | | 0.0011 dB | 0.0010 dB |
+| loading error | 0.004 dB | 0.0026 dB | 0.0016 dB |
+| reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0183 dB |
+| gain of vdet_in per squared port voltage | | 4.31 /V | 4.28 /V |
+| vdet_out reading at -22.5 dBm | | 2.38 mV | 2.36 mV |
+
+The den-low current halves, because the followers no longer leak from vdd with their gates at
+0 V and the three switches that cut them off leak less. The den rise (`den_rise_ns`, no row) plays both
+tones at the tester's levels while den rises and takes the time until both readings stay within
+0.01 dB of their final values. The tester waits 1 us after den rises, and the run lasts 1.1 us
+after the edge so that a figure up to that wait can be read. It costs about 70 s a corner. The
+same function run by hand on the extraction at the slow and the fast process and passives gave
+383 ns and 231 ns, so the slow corners settle well inside the wait too.
+
 ## Layout
 
 layout/antq_pdet.tcl draws the cell in 60 x 22 um with the kit's device generators. It stands in
@@ -129,6 +172,10 @@ holds its two sinks at the bottom, the follower above them, an rhigh bar along o
 the end and bias columns) and RI on the other. ref and out are mirror images of the bias column and
 in, so the pair is symmetric about the centre line. The dummy columns hold a dummy sink pair and a
 4 um dummy follower with every terminal on vss; the den inverter, MPE and MNB sit in the left one.
+In the in, ref and out columns the drain switch MPD and the pull-down MND stand between the rhigh
+bar and the follower, above the vdd bus. MPD has an n-well of its own with the tap below it, and
+MND sits above it with its source running up to the ring. denb reaches both gates from a Metal3 bar
+that runs along the row from the den inverter at y = 17.1 um.
 
 Two rows of 8 um MIMs cover the devices. CC of in and out sit in the lower row at the side edges with
 no plate beside them, because a neighbouring plate on TopMetal1 or Metal5 loads the gate or the port.
@@ -173,3 +220,8 @@ with rfin and rfout running to the filter's ports on Metal5 or above.
   64 steps a period with reltol 1e-6.
 - Reading not settled at ss. 250 ns runs left a reading moving by 1.1e-4 of its step at the slow
   corners, which the bench's settling check caught. The runs are now 300 ns.
+- Follower over its rating with den low. With its drain on vdd and its gate at vss, MFIN held the
+  whole supply from gate to drain, and the tone coupled through CC came on top: 1.62 V at 0 dBm
+  and 5.5 GHz at tt, and 1.64 V at -2.5 dBm at ff_cold, so MFIN set the RF input rating at every
+  corner. The drain switches MPD and MND now rest every terminal at vss with den low, and MFIN
+  sees 0.42 V at 0 dBm and 5.5 GHz (RF input rating design note).

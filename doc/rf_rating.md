@@ -73,7 +73,9 @@ netlist, and garbled or missing input.
 
 ## Results
 
-Run: `signoff sim signoff/antq.toml stress --corner CORNER -j 1` on 2026-12-23, extracted.
+Run: `signoff sim signoff/antq.toml stress --corner CORNER -j 1` on 2026-12-23, extracted. These
+runs predate the mends below and the detector pair. The figures of the present core are in The
+detector's input follower.
 
 | corner | codes fc / bc | 2.44 GHz | 1.9 GHz | 5.5 GHz | rating_dbm | row |
 |---|---|---|---|---|---|---|
@@ -137,6 +139,48 @@ The divider is the mend we propose for the bank. For M1, the resistor is only wo
 larger capacitor on its drain, or once the DAC has the extra current per code that is being added.
 No stability bench was run on either copy.
 
+## The detector's input follower
+
+Both mends were later drawn in the cells: the bank's off-state divider, and R3 (rppd, about
+120 ohm) between vdd and M1's drain with a 6 pF NMOS decoupling device on the drain. Before the
+detector pair was in the core they took ff_cold to +1.25 dBm. With the pair drawn in, the
+clean-clone CI run of 2026-12-23 gave -1.25 dBm at tt, -3.75 dBm at ff_cold and +1.25 dBm at
+ss_hot and ss_cold, and the detector's input follower MFIN set the rating at every corner and
+tone. With den low its gate rested at vss behind CC (through RG to nbias, which MNB pulls to vss)
+while its drain sat at vdd, so the tone coupled onto the gate added to the whole supply across gate
+and drain: 1.62 V at 0 dBm and 5.5 GHz at tt, and 1.64 V at -2.5 dBm at ff_cold. At 5.5 GHz the
+filter passes only -15 to -16 dB of the tone, so rfin swings highest there. M1 came next, 1.52 V
+drain to source at -1.25 dBm and 2.44 GHz at ff_cold.
+
+Up to three attempts were allowed on the follower. Two other ways were weighed and not tried: a
+gate held at vdd with den low puts gate to bulk over 1.6 V, and a gate at mid-rail needs about
+150 Mohm of bias to stay inside the 10 nA den-low budget.
+
+Attempt 1, drain switches. Each follower's drain (MFIN, MFOUT and, for matching, MFREF) now reaches
+vdd through a 2 um PMOS switch of its own, MPD, and with den low a minimum NMOS, MND, pulls it to
+vss (detector design note). Every terminal of a follower then rests at vss, and the follower sees
+only the swing coupled through CC. The pdet rows stay met at tt, and antq_core passes DRC, LVS and
+its row.
+
+| corner | codes fc / bc | 2.44 GHz | 1.9 GHz | 5.5 GHz | rating_dbm | row | first failure at 2.44 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 7 / 12 | +3.75 | +5 | at least +8.75 | +3.75 | met | M1 gate to source, 1.620 V at +5 dBm |
+| ff_cold | 11 / 15 | +1.25 | +2.5 | at least +8.75 | +1.25 | met | M1 drain to source, 1.629 V at +2.5 dBm |
+
+Run: `signoff sim signoff/antq.toml stress --corner CORNER -j 1` on 2026-12-23, extracted, ff_cold
+first. ss_hot and ss_cold were not rerun. M1 of resonator 1 now limits at every tone of both
+corners. At 1.9 GHz it fails at +6.25 dBm at tt (1.669 V gate to source) and at +3.75 dBm at
+ff_cold (1.605 V drain to source). At 0 dBm and 2.44 GHz it sees 1.553 V drain to source at
+ff_cold, 47 mV under its rating, so the row holds without work on M1, and R3 stays as drawn. Next
+at the first failing level come an off bank switch at tt (1.418 V drain to source) and the new
+MPD at ff_cold (1.351 V drain to source, vdd and the few tens of mV that reach its drain through
+MFIN's gate-drain capacitance).
+
+The follower's own peaks come from single levels run with the bench's functions at the same held
+codes. At 0 dBm MFIN sees 0.42 V at 5.5 GHz and 0.34 V at 2.44 GHz at both corners, against the
+1.62 V of its earlier gate to drain at tt. MPDIN sees 1.383 V drain to source at 0 dBm and 5.5 GHz
+at ff_cold and 1.272 V at tt. The second and third attempts were not needed.
+
 ## Full sweep
 
 `make stress-sweep` runs the bench's sweep mode (`python3 -m benches.stress --sweep`, the
@@ -174,8 +218,8 @@ used to go, M1's gate sees up to 2.83 V against its source.
 
 The datasheet's compression sweep used to run past 0 dBm up to +10 dBm, and the figure of merit
 took +10 dBm as P1dB, where M1 sees 2.3 to 2.8 V gate to source (full sweep above). The compression bench now stops at the
-datasheet's RF input rating at 2.44 GHz (`RATED_INPUT_DBM` in benches/stress.py, -3.75 dBm, the
-ff_cold figure, so the last level is -4 dBm). `make fom` reads each corner's rf_input_rating from
+datasheet's RF input rating at 2.44 GHz (`RATED_INPUT_DBM` in benches/stress.py, +1.25 dBm, the
+ff_cold figure with the detector's drain switches, so the last level is 0 dBm). `make fom` reads each corner's rf_input_rating from
 the sign-off run's values and uses no level above the lower of that and the datasheet's rating.
 The 1-dB point is now the level at which the gain has moved 1 dB from small signal either way,
 because the filter's gain rises with level (at tt, -2.13 dB at 0 dBm and -1.74 dB at +5 dBm in
@@ -186,21 +230,23 @@ The compression sweep was rerun at two corners (`make build/compression/tt.csv
 build/compression/ff_cold.csv`, 2026-12-23, extracted, 793 s two at a time). Each ran 14 levels
 from -30 to -4 dBm, and the gain moved +0.051 dB at tt and +0.088 dB at ff_cold by -4 dBm, so
 neither reaches a 1-dB point under the rating. ss_hot and ss_cold were not rerun, and `make fom`
-was not run, since it needs a whole sign-off run with the rf_input_rating row.
+was not run, since it needs a whole sign-off run with the rf_input_rating row. The rating has
+since risen to +1.25 dBm, so the sweep now goes on to 0 dBm, and it has not been rerun there.
 
 ## Absolute maximum ratings
 
-The text for the datasheet's table. Every voltage is with respect to vss, and the RF ratings are
-the least over the four corners at the trimmed codes, from the runs above.
+The text for the datasheet's table. Every voltage is with respect to vss. The RF ratings are the
+lesser of tt and ff_cold at the trimmed codes, from the runs with the detector's drain switches.
+ss_hot and ss_cold have not been run with them.
 
 | parameter | min | max | unit | condition |
 |---|---|---|---|---|
 | supply vdd | -0.3 | 1.6 | V | the minimum keeps the n-well junctions off |
 | fc0 to fc3, bc0 to bc4 | vdd - 1.6 | 1.6 | V | the pins drive only gates |
 | iref | -0.3 | 1.6 | V | the minimum keeps the mirror's drain junction off |
-| RF input at rfin, 2.44 GHz | | -3.75 | dBm | available power from 50 ohm, rfin at 0 V DC |
-| RF input at rfin, 1.9 GHz | | -2.5 | dBm | as above |
-| RF input at rfin, 5.5 GHz | | +5 | dBm | as above |
+| RF input at rfin, 2.44 GHz | | +1.25 | dBm | available power from 50 ohm, rfin at 0 V DC |
+| RF input at rfin, 1.9 GHz | | +2.5 | dBm | as above |
+| RF input at rfin, 5.5 GHz | | +8.75 | dBm | as above, the highest level tried |
 | operating temperature | -20 | 85 | C | the process specification states its 1.65 V gate condition at 125 C |
 
 rfout was never driven. The filter is symmetric, so rfout should rate like rfin, but no run shows
