@@ -59,15 +59,40 @@ clean:
 rolloff: build/xschem/antq_qcell.spice
 	python3 benches/rolloff.py | tee build/rolloff.md
 
-# The project's test command: unit tests, then the sign-off of every configuration.
+# The project's test command: unit tests, then the sign-off of every configuration. The
+# configurations run in two lanes that share the cores: signoff/antq.toml on all but two, and the
+# small ones one after the other on the last two (all of them in one lane below four cores). Each
+# prints its log when done, with its wall time and CPU time (user + sys of every process under it),
+# and a failure in either lane fails the target.
+TEST_CORES ?= $(shell nproc)
+SMALL_LANE_CORES := 2
+MAIN_CONFIG := signoff/antq.toml
+SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 test: netlists layout model
 	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p build/test; rm -f build/test/*.log build/test/*.time
+	@signoff_lane() { \
+	  cores=$$1; shift; \
+	  for config in "$$@"; do \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -o build/test/$$name.time -f '%e %U %S' signoff run -j $$cores $$config \
+	      > build/test/$$name.log 2>&1; status=$$?; \
+	    took=$$(tail -1 build/test/$$name.time | awk '{ printf "%.0f s wall, %.0f s CPU", $$1, $$2 + $$3 }'); \
+	    { echo "== signoff run -j $$cores $$config"; cat build/test/$$name.log; \
+	      echo "== $$config took $$took"; } | flock build/test/print cat; \
+	    [ $$status -eq 0 ] || { echo "== $$config failed" | flock build/test/print cat; return 1; }; \
+	  done; \
+	}; \
+	cores=$(TEST_CORES); \
+	if [ $$cores -ge 4 ]; then \
+	  signoff_lane $$((cores - $(SMALL_LANE_CORES))) $(MAIN_CONFIG) & main=$$!; \
+	  signoff_lane $(SMALL_LANE_CORES) $(SMALL_CONFIGS); small=$$?; \
+	  wait $$main; main=$$?; \
+	  [ $$main -eq 0 ] && [ $$small -eq 0 ]; \
+	else \
+	  signoff_lane $$cores $(MAIN_CONFIG) $(SMALL_CONFIGS); \
+	fi
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Block benches at the crossings of the ranges, once outside CI; each run keeps its own folder

@@ -63,7 +63,7 @@ def replaced(deck, old, new):
 
 def trimmed_session(corner, deck=None, name="trim"):
     """Load the whole filter in one session and run the production trim in it."""
-    deck = deck or filter_deck(corner.header, corner.netlist, ROOT)
+    deck = deck or filter_deck(corner.header, corner.netlist, ROOT, klu=True)
     session = NgspiceSession(deck, corner.workdir, corner.workdir / f"{name}.log")
     result = trim_filter(FilterTester(session))
     figure("trim_fc_code", result.fc_code)

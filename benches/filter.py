@@ -10,14 +10,12 @@ from benches.curves import SPARAMETERS, write_curve, write_trim_path
 from benches.measure import noise_figure_db, value_at, worst_in_band
 from trim.fixture import filter_deck, s_parameters
 from trim.measure import passband
+from simulator.ngspice import NgspiceSession
 
 
 def main():
     corner = Corner.from_environment()
-    # every vector saved, since .noise needs its own; the load makes no noise of its own
-    deck = replaced(filter_deck(corner.header, corner.netlist, ROOT, save=()),
-                    "Rload rfout 0 50", "Rload rfout 0 50 noisy=0")
-    session, result = trimmed_session(corner, deck=deck)
+    session, result = trimmed_session(corner)
     with session:
         write_trim_path(corner.workdir, result)
         move_to_corner(session, corner, result.fc_code, result.bc_code)
@@ -61,12 +59,17 @@ def main():
         figure("fc_code0_mhz", midpoints[0] / 1e6)
         figure("fc_code15_mhz", midpoints[15] / 1e6)
         figure("span_mhz", (midpoints[0] - midpoints[15]) / 1e6)
-        hold_codes(session, result.fc_code, result.bc_code, corner.vdd)
 
-        # input-referred noise of the 50 ohm source, load made noiseless in the fixture
+    # Input-referred noise of the 50 ohm source, load made noiseless in the fixture. KLU breaks
+    # .noise, so it runs in a fresh Sparse session, which draws the same mismatch sample from
+    # the header's seed. Every vector is saved, since .noise needs its own.
+    deck = replaced(filter_deck(corner.header, corner.netlist, ROOT, save=()),
+                    "Rload rfout 0 50", "Rload rfout 0 50 noisy=0")
+    with NgspiceSession(deck, corner.workdir, corner.workdir / "noise.log") as session:
+        move_to_corner(session, corner, result.fc_code, result.bc_code)
         session.command("noise v(rfout) vsrc lin 1 2.44g 2.44g")
         density = session.vector("noise1.inoise_spectrum").real[0] ** 2
-        figure("nf_db", noise_figure_db(density, corner.temp))
+    figure("nf_db", noise_figure_db(density, corner.temp))
     return 0
 
 

@@ -12,7 +12,7 @@ from benches.resonators import each_driven_alone, resonators_deck
 from model.card import ModelTables, model_deck, osdi_files
 from model.fit import (PORTS, FitError, as_record, fit_bank, fit_jinv, fit_resonator,
                        read_block_run, split_loss, write_block_run, write_table)
-from trim.fixture import DETECTOR_READINGS, reference_current
+from trim.fixture import DETECTOR_READINGS, reference_current, spice_options
 from trim.measure import passband
 from trim.procedure import BIAS_CODES, CENTRE_HZ, FREQUENCY_CODES
 from simulator.ngspice import NgspiceSession, analysis_temperatures
@@ -57,7 +57,7 @@ def frequency_pins(fc, vdd):
 
 def bank_deck(corner):
     return "\n".join([
-        "* antq bank alone", *at_temperature(includes(corner), corner), ".option method=gear reltol=1e-4",
+        "* antq bank alone", *at_temperature(includes(corner), corner), spice_options(klu=True),
         f"Vsup vdd 0 dc {corner.vdd:.6g}",
         *(f"V{pin} {pin} 0 dc 0" for pin in frequency_pins(0, corner.vdd)),
         "xbank res fc0 fc1 fc2 fc3 vdd 0 antq_capbank",
@@ -83,7 +83,7 @@ def core_deck(corner, fc, bc):
     return "\n".join([
         "* antq core with its inductors, every port held by a source",
         *at_temperature(includes(corner), corner),
-        ".option method=gear reltol=1e-4",
+        spice_options(klu=True),
         f"Vsup vdd 0 dc {corner.vdd:.6g}",
         *(f"V{pin} {pin} 0 dc {level:.6g}" for pin, level in code_levels(fc, bc, corner.vdd).items()),
         f"Iref 0 iref dc {reference_current(corner.temp):.6g}",

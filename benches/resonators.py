@@ -7,7 +7,7 @@ import numpy as np
 from benches.common import ROOT, BenchError, code_levels, includes
 from benches.curves import RE_ZIN, write_curve
 from benches.measure import least_real
-from trim.fixture import defined_subcircuits, macro_levels, reference_current
+from trim.fixture import defined_subcircuits, macro_levels, reference_current, spice_options
 from simulator.ngspice import NgspiceSession
 
 CMIM_F_PER_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
@@ -20,12 +20,13 @@ def raised_code(bc):
     return bc + 2 if bc + 2 <= 31 else None
 
 
-def resonators_deck(corner, fc, bc, supply=None, netlist_lines=None, ac=False):
+def resonators_deck(corner, fc, bc, supply=None, netlist_lines=None, ac=False, klu=True):
     """Both resonators with their inductors. `supply` is a PWL list of (time, volts) for the
     supply, which the high code pins follow as a CMOS driver on that supply would; without it
-    the supply is DC at the corner's value."""
+    the supply is DC at the corner's value. KLU is the solver unless `klu` is false, which a
+    deck that runs .noise needs."""
     lines = ["* antq resonators alone", *(netlist_lines or includes(corner)),
-             ".option method=gear reltol=1e-4"]
+             spice_options(klu)]
     if supply:
         points = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in supply)
         lines.append(f"Vsup vdd 0 pwl({points})")

@@ -63,7 +63,7 @@ def stress_deck(corner, frequency, nodes):
     """The trim's fixture with a ramped sine behind the 50 ohm source resistor. Its
     amplitude is the DC level of vamp."""
     save = ["v(rfout)"] + [f"v({node})" for node in nodes if node != "rfout"]
-    deck = filter_deck(corner.header, corner.netlist, ROOT, save=save)
+    deck = filter_deck(corner.header, corner.netlist, ROOT, save=save, klu=True)
     return replaced(deck, "Vsrc src 0 dc 0 ac 1",
                     "Vsrc ssrc 0 dc 0\n"
                     f"Btone src ssrc v = v(amp) * sin(2 * pi * {frequency:.6g} * time) * min(time / {RAMP:g}, 1)\n"

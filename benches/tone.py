@@ -13,8 +13,10 @@ from simulator.ngspice import NgspiceSession
 TONE_HZ = 2.44e9
 SOURCE_OHM = 50.0
 RAMP = 2e-9
-STOP = 24e-9
-WINDOW = (14e-9, 24e-9)
+# The tone settles by 8 ns: gain within 0.0002 dB and power within 0.03 % of a 14-24 ns window
+# (ss_cold and ff_cold, -30 and -15 dBm, extracted). 2 ps stays, since 4 ps reads 0.008 dB low.
+STOP = 16e-9
+WINDOW = (8e-9, 16e-9)
 REPEAT_TOLERANCE_DB = 0.02
 
 
@@ -27,7 +29,7 @@ def tone_deck(corner):
     """The trim's fixture with a ramped sine in series with the AC source. The sine's
     amplitude is the DC level of vamp, zero while the trim runs."""
     deck = filter_deck(corner.header, corner.netlist, ROOT,
-                       save=("v(rfin)", "v(rfout)", "i(vsup)", "i(iref)"))
+                       save=("v(rfin)", "v(rfout)", "i(vsup)", "i(iref)"), klu=True)
     return replaced(deck, "Vsrc src 0 dc 0 ac 1",
                     "Vsrc ssrc 0 dc 0 ac 1\n"
                     f"Btone src ssrc v = v(amp) * sin(2 * pi * {TONE_HZ:g} * time) * min(time / {RAMP:g}, 1)\n"

@@ -62,7 +62,8 @@ def main():
 
     started = time.perf_counter()
     try:
-        deck = filter_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd())
+        deck = filter_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
+                           klu=True)
         (workdir / "trim.spice").write_text(deck)
         with NgspiceSession(deck, workdir, workdir / "trim_ngspice.log") as session:
             result = trim_filter(FilterTester(session))

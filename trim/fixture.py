@@ -49,7 +49,9 @@ def macro_levels(netlist, root):
     return levels
 
 
-def filter_deck(header, netlist, root, save=("v(rfin)", "v(rfout)")):
+def filter_deck(header, netlist, root, save=("v(rfin)", "v(rfout)"), klu=False):
+    """The filter between 50 ohm ports. KLU solves AC and transient runs of the extraction
+    several times faster than Sparse, but breaks .noise, so a deck that runs .noise keeps Sparse."""
     includes = [_existing(netlist)] + macro_levels(netlist, root)
     lines = [
         "* antq filter between 50 ohm ports",
@@ -75,12 +77,16 @@ def filter_deck(header, netlist, root, save=("v(rfin)", "v(rfout)")):
         "",
         "xdut rfin rfout iref fc0 fc1 fc2 fc3 bc0 bc1 bc2 bc3 bc4 den vdet_in vdet_out vdet_ref vdd 0 antq",
         "",
-        ".option method=gear reltol=1e-4",
+        spice_options(klu),
     ]
     if save:
         lines.append(".save " + " ".join(save))
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def spice_options(klu=False):
+    return ".option method=gear reltol=1e-4" + " klu" * bool(klu)
 
 
 def hold_codes(session, fc, bc, vdd):

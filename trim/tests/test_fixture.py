@@ -60,6 +60,19 @@ def test_uneven_tones_are_measured_one_by_one(standin):
     assert standin.log.count("ac lin 1 ") == 3
 
 
+def test_klu_solves_the_same_attenuator(tmp_path):
+    # the benches' AC and transient sessions use KLU; a deck that runs .noise keeps Sparse
+    results = {}
+    for klu, solver in ((False, "SPARSE 1.3"), (True, "KLU")):
+        deck = filter_deck(corner_header(tmp_path), STANDIN_CELLS, ROOT, klu=klu)
+        with NgspiceSession(deck, tmp_path, tmp_path / f"solver_{klu}.log") as session:
+            session.command("ac lin 3 2g 3g")
+            results[klu] = s_parameters(session)[0]
+            assert f"Using {solver} as Direct Linear Solver" in session.log
+    np.testing.assert_allclose(results[True], 2 / 3, atol=1e-9)
+    np.testing.assert_allclose(results[True], results[False], atol=1e-12)
+
+
 def test_tones_must_increase(standin):
     with pytest.raises(MeasurementError):
         list(ac_tones(standin, [2.44e9, 2.43e9]))
