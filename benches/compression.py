@@ -16,6 +16,10 @@ from benches.tone import run_tone, tone_deck
 # no level above the rating, where a device would see more than its rated voltage
 SWEEP_DBM = tuple(level for level in range(-30, 31, 2) if level <= RATED_INPUT_DBM)
 CHANGE_DB = 1.0
+# Tones near the rating keep the 24 ns run and the 14-24 ns window that the recorded sweeps used,
+# since the tone bench's shorter run was checked at -30 and -15 dBm only.
+LONG_STOP = 24e-9
+LONG_WINDOW = (14e-9, 24e-9)
 CSV_HEADER = ["pin_dbm", "pout_dbm", "gain_db"]
 
 
@@ -104,7 +108,7 @@ def main():
     levels, gains = [], []
     supply_w = None
     for dbm in SWEEP_DBM:
-        gain, power = run_tone(corner, codes, dbm, f"tone_{dbm:+d}dbm")
+        gain, power = run_tone(corner, codes, dbm, f"tone_{dbm:+d}dbm", LONG_STOP, LONG_WINDOW)
         levels.append(dbm)
         gains.append(gain)
         if supply_w is None:

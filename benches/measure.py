@@ -76,7 +76,12 @@ def ringing(time, signal, start, smooth, name="ringing"):
     width = 2 * int(round(smooth / step / 2)) + 1
     kernel = np.ones(width) / width
     average = np.convolve(wave, kernel, mode="same")
-    keep = (grid >= start) & (grid <= time[-1] - smooth / 2)
+    # only where the whole average lies on the grid, since "same" pads the ends with zeros
+    inside = np.zeros(len(grid), dtype=bool)
+    inside[width // 2:len(grid) - width // 2] = True
+    keep = inside & (grid >= start)
+    if not np.any(keep):
+        raise MeasureError(f"{name}: no point after {start:g} s has a whole average")
     return float(np.max(np.abs(wave[keep] - average[keep])))
 
 

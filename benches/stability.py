@@ -12,10 +12,13 @@ SUPPLY_RANGE = (1.08, 1.32)
 STEP_AT = 10e-9
 EDGE = 1e-9
 JUDGED_AFTER = 100e-9
-JUDGED_FOR = 50e-9
+# 25 ns holds 12 periods of the slowest ringing that the 2 ns average passes, and 60 at the band
+JUDGED_FOR = 25e-9
 RING_SMOOTH = 2e-9
 SETTLED_RATIO = 0.99
 POWER_UP = 1e-6
+# 1 ns steps give the bias at 1 us within 0.2 uV of 100 ps steps (ss_cold, extracted)
+POWER_UP_STEP = 1e-9
 BIAS_STARTED_RATIO = 0.9
 
 
@@ -72,7 +75,7 @@ def power_up(corner, fc, bc):
     with NgspiceSession(resonators_deck(corner, fc, bc, supply=ramp), corner.workdir,
                         corner.workdir / "power_up.log") as session:
         session.command("save v(xres.bias)")
-        session.command(f"tran 100p {POWER_UP:g} 0 100p uic")
+        session.command(f"tran {POWER_UP_STEP:g} {POWER_UP:g} 0 {POWER_UP_STEP:g} uic")
         final = float(session.vector("v(xres.bias)").real[-1])
     figure("bias_start_ratio", final / operating)
     if final < BIAS_STARTED_RATIO * operating:

@@ -36,18 +36,18 @@ def tone_deck(corner):
                     "Vamp amp 0 dc 0")
 
 
-def run_tone(corner, codes, dbm, name):
+def run_tone(corner, codes, dbm, name, stop=STOP, window=WINDOW):
     """One tone in a fresh session, since consecutive transients in one session drift."""
     with NgspiceSession(tone_deck(corner), corner.workdir, corner.workdir / f"{name}.log") as session:
         move_to_corner(session, corner, *codes)
         session.command(f"alter vamp dc = {open_circuit_peak(dbm):.6g}")
-        session.command(f"tran 2p {STOP:g} 0 2p")
+        session.command(f"tran 2p {stop:g} 0 2p")
         time = session.vector("time").real
         rfout = session.vector("v(rfout)").real
         supply = session.vector("i(vsup)").real
-    gain = 2 * tone_amplitude(time, rfout, TONE_HZ, *WINDOW) / open_circuit_peak(dbm)
-    keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    current = -np.trapezoid(supply[keep], time[keep]) / (WINDOW[1] - WINDOW[0])
+    gain = 2 * tone_amplitude(time, rfout, TONE_HZ, *window) / open_circuit_peak(dbm)
+    keep = (time >= window[0]) & (time <= window[1])
+    current = -np.trapezoid(supply[keep], time[keep]) / (window[1] - window[0])
     power = corner.vdd * (current + reference_current(corner.temp))
     return 20 * np.log10(gain), power
 

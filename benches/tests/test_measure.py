@@ -72,6 +72,13 @@ def test_ringing_ignores_slow_settling_and_sees_a_tone():
     assert ringing(time, tone, 100e-9, 2e-9) == pytest.approx(2e-3, rel=0.05)
 
 
+@pytest.mark.parametrize("stop", [136e-9, 161e-9, 262e-9, 312e-9])
+def test_ringing_of_a_flat_level_is_zero_up_to_the_end_of_the_run(stop):
+    # the moving average must never reach past the last sample, whatever the rounding of the grid
+    time = np.arange(0, stop + 2.5e-12, 5e-12)
+    assert ringing(time, np.full_like(time, 0.5), stop - 25e-9, 2e-9) < 1e-12
+
+
 def test_ringing_too_short_run_fails():
     time = np.linspace(0, 101e-9, 1001)
     with pytest.raises(MeasureError):

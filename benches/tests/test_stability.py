@@ -47,10 +47,10 @@ def test_supply_steps_to_the_far_end(vdd, far):
 def test_supply_step_times():
     points, steps, stop = step_supply(1.08)
     assert [volts for _, volts in points] == [1.08, 1.08, 1.32, 1.32, 1.08, 1.08]
-    assert steps == pytest.approx([11e-9, 162e-9])
-    assert stop == pytest.approx(312e-9)
+    assert steps == pytest.approx([11e-9, 137e-9])
+    assert stop == pytest.approx(262e-9)
     # the second step starts only after the first one's judged window ends
-    assert points[3][0] >= steps[0] + 150e-9
+    assert points[3][0] >= steps[0] + 125e-9
 
 
 def test_code_plus_two_is_never_clamped():

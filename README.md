@@ -185,15 +185,15 @@ doc/datasheet.md is the datasheet. doc/ also holds the design notes of the cell
 (qcell_rolloff.md), the bank (capbank.md), the DAC (bias_dac.md), the layout (layout.md), the
 Verilog-A model (model.md), the detector pair (pdet.md), the RF input rating (rf_rating.md), the RF
 views (rf_views.md) and the curve files (datasheet_curves.md), the crossings (crossings.md), the
-design failures met so far, and the design review findings.
+CI time (ci_time.md), the design failures met so far, and the design review findings.
 
 ## CI
 
 `.ci/run` checks the tools, builds a Python environment with numpy, pytest and klayout, netlists
-the cells, draws the core, compiles the model and runs `make test`, which prints the wall time of
-each configuration. The whole run on a clean clone took 723 s on this machine (8 cores):
-signoff/antq.toml 475 s, signoff/antq_bias.toml 134 s, signoff/antq_core.toml 52 s and
-signoff/antq_resonators.toml 46 s, the rest being the Python environment, the netlists, the layout,
-the model and the unit tests. Most of the time goes into transients: the DAC staircase of 30
-mismatch samples at four corners, which both antq.toml and antq_bias.toml run, and the stability
-bench's supply steps. The planted faults aim at the AC rows, so each costs well under a minute.
+the cells, draws the core, compiles the model and runs `make test`. The test target runs
+signoff/antq.toml on all cores but two and the small configurations one after the other on the
+other two, prints each configuration's log with its wall time and CPU time when it ends, and fails if
+any configuration fails. `.ci/run` ends with the wall and CPU time of the whole run. The last whole
+run on a clean clone took 1,904 s of wall time and 13,100 s of CPU on 8 cores, before the cuts
+described in the note on CI time, which also says where the CPU goes. The planted faults aim at the
+AC rows, so each costs well under a minute.

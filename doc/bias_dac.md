@@ -78,8 +78,10 @@ limit on paper (about 0.3 LSB for the worst of 30 samples), but with no margin.
 ## Results
 
 The dac testbench (benches/dac.sp) loads the cell with both qcells, their res and tap on vss and their
-vdd on their own sources. It steps the code from 0 to 31 as a transient staircase (1 us a code, 100 ps
-edges through 1 kohm), averages the cell's own supply current over the last 0.4 us of each code, and
+vdd on their own sources. It steps the code from 0 to 31 as a transient staircase with 100 ps edges
+through 1 kohm. Codes 0 to 2 get 1 us each and their current is averaged over the last 0.4 us, since
+codes 1 and 2 settle slowly at so little current. Every code above gets 0.5 us, averaged over its last
+0.1 us, because it settles to 0.0005 LSB within 320 ns at every corner (see the note on CI time). The bench
 prints the worst |DNL| (each step over the mean step, minus one). It also prints `headroom_v` and
 `cell_ma_code31` (one qcell's current at code 31). Any measure that finds nothing fails the run, and the
 DNL arithmetic is checked on two staircases with known answers before the measured one.

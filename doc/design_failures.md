@@ -77,12 +77,22 @@ The first stability bench powered the resonators up from 0 V and judged the ring
 at ss_cold, so in that window M1 was nearly off (0.05 V at 100 ns against 0.44 V settled at tt) and
 the row saw an unenhanced resonator. The bench now starts its transient from the operating point,
 steps the supply from the corner's value to the far end of the 1.08 to 1.32 V range and back, and
-judges 100 to 150 ns after each step. It prints both loop gates at the first step against their
+judges 100 to 125 ns after each step. It prints both loop gates at the first step against their
 operating point and fails below 99 %, so an operating point that silently fell back to a
 transient is caught. A short power-up from 0 V stays as the start-up check of the bias: V(bias)
 must reach 90 % of its operating point within 1 us. The first try of that check allowed 50 ns and
 failed at 18 %, because the PMOS gate line of the DAC (36 gates of 2 x 4 um) charges from the reference
 mirror in about 150 ns.
+
+## Ringing read off the end of the run
+
+The ringing measure compares each node with its own 2 ns moving average. numpy's convolution pads
+the ends of the grid with zeros, and the measure kept points up to half an average before the last
+sample, so whether one padded sample entered the average depended on the rounding of the grid. When
+the judged window was cut from 50 to 25 ns, the second step's window ended on the run's last sample
+and a flat 0.15 mV node read 0.0029 mV of ringing at ss_cold (1.7e-8 mV before). The measure now keeps
+only points whose whole average lies on the grid, and a unit test holds a flat level to zero for
+runs that end at 136, 161, 262 and 312 ns.
 
 ## Resistors lost in the assembled core
 
