@@ -76,6 +76,7 @@ test: netlists layout model
 	  cores=$$1; shift; \
 	  for config in "$$@"; do \
 	    name=$$(basename $$config .toml); \
+	    echo "== $$config started on $$cores cores" | flock build/test/print cat; \
 	    /usr/bin/time -o build/test/$$name.time -f '%e %U %S' signoff run -j $$cores $$config \
 	      > build/test/$$name.log 2>&1; status=$$?; \
 	    took=$$(tail -1 build/test/$$name.time | awk '{ printf "%.0f s wall, %.0f s CPU", $$1, $$2 + $$3 }'); \

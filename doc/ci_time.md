@@ -39,7 +39,7 @@ Every row, corner and sample stays. The cuts are in how the benches simulate:
 - KLU solves every AC and transient session of the extracted filter and resonators (trim, filter,
   tone, stress, stability, zin, settle and model benches). On the extracted core an AC sweep of 181
   tones takes 0.13 s against 0.6 s with Sparse, and 20 ns of the stability bench's supply step 8.7 s
-  against 30 s, with the same time points and node voltages within 1e-12 V. KLU
+  against 30 s, with the same 4,014 time points and the same end value within 1e-12 V (ss_cold). KLU
   breaks .noise, so the filter bench runs its .noise in a fresh Sparse session, which draws the
   same mismatch sample from the header's seed (|S21| of a tt sample with seed 3 agreed between the
   two sessions within 1e-9 dB, against 0.03 dB between the sample and the nominal run).

@@ -88,7 +88,8 @@ session in the filter bench. The sign-off figures are in the datasheet's results
 
 The compression bench drives a 2.44 GHz tone through the filter in transient, from -30 dBm of
 available input power in 2 dB steps. It reuses the tone bench's deck and its fit of the tone's
-amplitude over 14 to 24 ns, and each level runs in a fresh ngspice session, since consecutive
+amplitude, but keeps a 24 ns run fitted over 14 to 24 ns (the tone bench itself now runs 16 ns and
+fits 8 to 16 ns, checked at -30 and -15 dBm only), and each level runs in a fresh ngspice session, since consecutive
 transients in one session drift. The gain is the transducer gain 2 v(rfout) / Voc, and the output
 power is the power delivered into the 50 ohm load (input power plus gain). The small-signal gain
 is the gain at -30 dBm, and the input 1-dB compression point is interpolated linearly between the
