@@ -76,7 +76,9 @@ step is into code 2, the DNL reads 0.0186 LSB with 1 us, 0.0163 LSB with 2 us an
 4 us. The error is on the high side and is left as it was.
 
 A 20 ns time step gives the worst DNL of a 2 ns step within 0.2 % (ss_cold sample 1: 0.02823 LSB
-against 0.02826 LSB).
+against 0.02826 LSB). A unit test runs the staircase on a stand-in DAC whose current per
+code is known, with half an LSB too much from code 1, 4 or 16 up, and checks that every code's
+average reads its current within 1e-5 LSB and that the worst step is the one planted.
 
 ## Before and after
 
@@ -86,12 +88,14 @@ Each line is one bench at one corner on the extracted netlists, run on 2026-12-2
 
 before the cuts (commit a71acc3) and after them. CPU is user + sys. The dac lines are 3 samples each,
 the crossing line the nominal run and 2 samples. The corner of each is the one where the cut is
-hardest (the slowest settling, the lowest rating, the longest trim), or tt for the filter.
+hardest (the slowest settling, the lowest rating, the longest trim), or tt for the filter and for
+the typical tone rows.
 
 | configuration, bench | corner | before, wall / CPU (s) | after, wall / CPU (s) |
 |---|---|---|---|
 | antq, stability | ss_cold | 474 / 474 | 172 / 171 |
 | antq, tone | ss_cold | 343 / 341 | 94 / 93 |
+| antq, tone | tt | 350 / 350 | 92 / 92 |
 | antq, stress | ff_cold | 367 / 367 | 134 / 134 |
 | antq, filter (`--samples 0`) | tt | 35 / 35 | 11 / 11 |
 | antq, settle | ss_cold | 68 / 68 | 30 / 30 |
@@ -113,6 +117,8 @@ The figures before and after:
 | tone | ss_cold | gain_db | -2.33213 | -2.33214 |
 | tone | ss_cold | gain_drop_db | -0.00086 | -0.00083 |
 | tone | ss_cold | power_mw | 0.26021 | 0.26018 |
+| tone | tt | gain_db, gain_drop_db | -2.2734, 0.00089 | -2.2734, 0.00092 |
+| tone | tt | power_mw | 0.51399 | 0.51395 |
 | stress | ff_cold | rating_dbm (2.44, 1.9, 5.5 GHz) | -2.5, -2.5, -3.75 | -2.5, -2.5, -3.75 |
 | stress | ff_cold | limit_peak_v | 1.6388 | 1.6388 |
 | filter | tt | every figure | | unchanged to the printed digits |
