@@ -56,8 +56,8 @@ The stress bench keeps its 10 ns runs, 5 ps steps and four sessions a tone. Its 
 
 The trim's decisions and codes must not change with the solver. The trim was run with Sparse and
 with KLU on the same extraction (2026-12-23) at tt, ss_hot, ss_cold, ff_cold and ss_bcs_cold, and on
-samples 1 to 3 at tt and at ss_bcs_cold. Both solvers held the same codes, skipped the same
-frequency codes and read every bias code in the same order, in all 11 cases. The losses at 2.44 GHz
+samples 1 to 3 at tt and at ss_bcs_cold. Both solvers held the same codes, picked the same
+frequency code in both sweeps and read the same bias codes, in all 11 cases. The losses at 2.44 GHz
 differed by 5e-8 dB at most and the passband midpoints by 0.3 Hz at most, against the closest loss
 to the 2.5 dB target of 0.0003 dB (ss_bcs_cold sample 3). The trim took 5 to 14 s with KLU against
 21 to 41 s with Sparse.
@@ -124,7 +124,7 @@ The figures before and after:
 | filter | tt | every figure | | unchanged to the printed digits |
 | settle | ss_cold | settle_bias_db, settle_frequency_db | 3.2776e-5, 1.8852e-4 | 3.2777e-5, 1.8852e-4 |
 | model | ss_cold | every figure | | unchanged to the printed digits |
-| crossing filter | ss_bcs_cold | trim codes and every figure, nominal and samples | | unchanged to the printed digits |
+| crossing filter | ss_bcs_cold | trim codes and every figure, nominal and samples | | unchanged to the printed digits but one spread (8.16e-6 to 8.17e-6 dB) |
 | zin | ss_cold | every figure | | unchanged to the printed digits |
 
 The worst DNL of each dac sample moved by 0.06 % at most (3 samples at each of the four corners,
