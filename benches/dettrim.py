@@ -192,7 +192,7 @@ def main():
         figure(f"reading_{port}_mv", reading * 1e3)
     write_detector_curves(corner.workdir, calibration.transfers)
 
-    deck = filter_deck(corner.header, corner.netlist, ROOT)
+    deck = filter_deck(corner.header, corner.netlist, ROOT, klu=True)
     with NgspiceSession(deck, corner.workdir, corner.workdir / "dettrim.log") as session:
         responses = Responses(session)
 
