@@ -136,12 +136,12 @@ The tone bench's shorter run was chosen from runs of the tone deck with KLU at s
 -30 and -15 dBm: the gain over 8 to 16 ns was within 0.0002 dB of the 14 to 24 ns window, and the
 power within 0.03 %. A 4 ps step read the gain 0.008 dB low and 5 ps 0.016 dB low, so 2 ps stays.
 
-## What a whole run should take
+## The whole run
 
-No whole CI run was made with these cuts. Scaling each bench's CI figure by its measured ratio gives
-about 800 s for stability, 410 s for tone, 560 s for stress, 1,700 s for the two dac benches, 310 s
-for the crossing configuration and 200 s for filter, 4,000 s against 9,150 s before. With pdet and
-dettrim as they were (2,700 s) and the rest of the run (1,250 s, partly cut by KLU) that is about
-7,900 s of CPU. The lane of signoff/antq.toml then holds about 5,800 s on 6 cores, and the small lane
-about 1,500 s on 2, so the wall time should be near 1,100 s with the build. The next clean-clone run
-gives the real figures.
+The CI run of commit e3a0ce8 on a clean clone (8 cores, empty HOME, 2026-12-23), with these cuts,
+the dettrim bench's AC runs also on KLU and the pdet and dettrim benches reworked (detector design
+note), took 802 s of wall time and 5,630 s of CPU. signoff/antq.toml took 784 s and 4,581 s of CPU
+on its six cores, and the small lane 558 s (antq_bias 319 s and 626 s of CPU, antq_core 90 s and
+123 s, antq_crossing 92 s and 166 s, antq_resonators 57 s and 102 s), so the main lane sets the wall
+time. On a 2-core machine the same CPU would take about 47 minutes, which leaves room under CI's
+limit for the tester-side logic bench and its OpenROAD flow.

@@ -19,6 +19,8 @@ DAC, which writes from ngspice).
 | stability, zin, zin_wide | re_zin.csv | frequency_hz, re_zin_res1_ohm, re_zin_res2_ohm |
 | dac | dac_current.csv | code, current_a |
 | dac | dac_dnl.csv | code, dnl_lsb |
+| dettrim | detector_law.csv | power_dbm, rfin_reading_v, rfout_reading_v |
+| dettrim | detector_flatness.csv | frequency_hz, relative_db |
 
 `sparameters.csv` is the filter bench's main AC sweep (0.5 to 5 GHz, 901 points) at the held codes
 and at the corner's supply and temperature, the same sweep that gives the centre frequency,
@@ -82,3 +84,8 @@ single benches run while working, for example
         --compression build/compression --out build/sim/img
 
 The curves in tests/cases/compression_made_up are made up for the tests and are not results.
+
+`detector_law.csv` holds each detector's reading above its zero at each level of the law's runs,
+one port driven at a time through 50 ohm at 27 C and 1.2 V, the same points that the trim's
+detector law is fitted to. `detector_flatness.csv` holds vdet_out per squared port voltage at each
+tone of the flatness runs, in dB against its value at 2.44 GHz.

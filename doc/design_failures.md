@@ -195,4 +195,4 @@ The stress runs of the mends had been made before the pair was in the core, so n
 Each follower's drain now has a switch of its own to vdd, which den low opens, and a pull-down to
 vss, so every terminal rests at vss and MFIN sees only the coupled swing, 0.42 V at 0 dBm. The
 rating is now +3.75 dBm at tt and +1.25 dBm at ff_cold, set by M1 (RF input rating design note,
-The detector's input follower). ss_hot and ss_cold have not been rerun.
+The detector's input follower), and the CI run on a clean clone met it at all four corners.

@@ -95,16 +95,16 @@ model's parameters between pairs. `make model-temperature` holds the codes trimm
 fits the model afresh from block runs at the held codes every 5 C from -20 to 85 C at tt.
 
 From `make model-map` and `make model-temperature` on 2026-12-23 (model fitted to the extracted
-core):
+core with the detector pair and the DAC of 6 replica fingers, held codes 7/12, 4/9, 4/9 and 11/15):
 
 | record | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pairs of codes (of 512) whose centre frequency, bandwidth and loss meet the specification | 85 | 74 | 76 | 102 |
-| 3-dB midpoint at the held codes (MHz) | 2446.0 | 2430.7 | 2435.2 | 2437.1 |
+| pairs of codes (of 512) whose centre frequency, bandwidth and loss meet the specification | 89 | 77 | 73 | 100 |
+| 3-dB midpoint at the held codes (MHz) | 2439.7 | 2449.3 | 2454.1 | 2438.5 |
 
 Across -20 to 85 C at tt and 1.2 V, with the codes trimmed at 27 C held, the model's 3-dB midpoint
-falls from 2449.2 to 2443.8 MHz, its bandwidth stays between 860 and 865 MHz, and its loss at
-2.44 GHz stays between 2.27 and 2.32 dB.
+falls from 2442.9 to 2437.4 MHz, its bandwidth stays between 851 and 856 MHz, and its loss at
+2.44 GHz stays between 2.24 and 2.30 dB.
 
 ngspice's `altermod` takes only the first of several parameters on one line and drops the rest
 without a message, so the code map alters one parameter a line and then checks its held pair

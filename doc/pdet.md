@@ -160,60 +160,36 @@ differ.
 
 ## Results
 
-From `signoff sim signoff/antq.toml pdet --corner CORNER` on the extracted cell (Magic, capacitance
-only), 2026-12-23, with the 30 mismatch samples at tt, but the law error, the flatness and the
-gain, which come from `signoff sim signoff/antq.toml dettrim --corner CORNER` of the same day.
-Every run is at 27 C and 1.2 V at the corner's process and passives, but the currents, which are at
-the corner's supply and temperature.
+From the CI run of commit e3a0ce8 on a clean clone (2026-12-23, extracted cell, Magic, capacitance
+only): the pdet bench at the four corners with its 30 mismatch samples at tt, and the law error,
+the flatness and the gain from the dettrim bench of the same run, which makes the law's runs. Every
+figure is taken at 27 C and 1.2 V at the corner's process and passives, except the currents, which
+are at the corner's supply and temperature. So ss_hot and ss_cold share every figure but the
+currents. Every tone run lasts 300 ns.
 
 | figure | row limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | supply current, den high | 50 uA | 9.19 uA | 5.90 uA | 3.94 uA | 14.6 uA |
-| supply current, den low | 10 nA | 1.38 nA | 1.32 nA | 0.72 nA | 1.54 nA |
-| port loading, worst port and den state | 15 fF | 14.14 fF | 14.14 fF | 14.14 fF | 14.12 fF |
+| supply current, den low | 10 nA | 0.69 nA | 0.73 nA | 0.20 nA | 0.98 nA |
+| port loading, worst port and den state | 15 fF | 14.29 fF | 14.26 fF | 14.26 fF | 14.29 fF |
 | law error, fitted without -22.5 dBm (dettrim) | 0.004 dB | 0.0004 dB | 0.0005 dB | 0.0005 dB | 0.0005 dB |
-| flatness of vdet_out, 1.6 to 3.4 GHz (dettrim) | 0.1 dB | 0.038 dB | 0.022 dB | 0.022 dB | 0.070 dB |
-| tone step, within 0.01 dB | 200 ns | 119 ns | 154 ns | 154 ns | 88 ns |
-| match, nominal (the layout's own asymmetry) | | 0.0011 dB | 0.0010 dB | 0.0010 dB | 0.0011 dB |
-| match, worst of 30 samples | 0.025 dB | 0.0179 dB | | | |
-| loading error | 0.004 dB | 0.0026 dB | 0.0024 dB | 0.0024 dB | 0.0029 dB |
-| reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0163 dB | 0.0163 dB | 0.0198 dB |
-| sum with the worst sample's match | 0.054 dB | 0.039 dB | | | |
-| gain of vdet_in per squared port voltage (dettrim) | | 4.31 /V | 4.96 /V | 4.96 /V | 3.90 /V |
-| vdet_out reading at -22.5 dBm, both tones on | | 2.38 mV | 2.73 mV | 2.73 mV | 2.16 mV |
+| flatness of vdet_out, 1.6 to 3.4 GHz (dettrim) | 0.1 dB | 0.048 dB | 0.033 dB | 0.033 dB | 0.077 dB |
+| tone step, within 0.01 dB | 200 ns | 119 ns | 155 ns | 155 ns | 88 ns |
+| den rise, within 0.01 dB (no row) | | 297 ns | 383 ns | 383 ns | 231 ns |
+| match, nominal (the layout's own asymmetry) | | 0.0010 dB | 0.0010 dB | 0.0010 dB | 0.0011 dB |
+| match, worst of 30 samples | 0.025 dB | 0.0203 dB (sample 13) | | | |
+| loading error | 0.004 dB | 0.0016 dB | 0.0014 dB | 0.0014 dB | 0.0021 dB |
+| reading noise, rms (estimate) | 0.021 dB | 0.0183 dB | 0.0164 dB | 0.0164 dB | 0.0200 dB |
+| sum with the worst sample's match | 0.054 dB | 0.041 dB | | | |
+| gain of vdet_in per squared port voltage (dettrim) | | 4.28 /V | 4.94 /V | 4.94 /V | 3.87 /V |
+| vdet_out reading at -22.5 dBm, both tones on | | 2.36 mV | 2.71 mV | 2.71 mV | 2.14 mV |
 
-ss_hot and ss_cold share their process and passives, so every figure taken at 27 C and 1.2 V is
-the same at both. On one thread the pdet bench takes 56 to 59 s of CPU a corner and about 11 s a
-mismatch sample, and the dettrim bench 284 to 333 s a corner, of which about 225 s go to the 16
-detector runs and the rest to 93 to 105 AC runs of the core.
-
-The table above predates the drain switches (MPD and MND). The nominal run at tt was repeated
-before and after them on 2026-12-23 (`signoff sim signoff/antq.toml pdet --corner tt --samples 0
--j 1`, extracted, 300 ns tone runs). The other corners and the mismatch samples have not been rerun
-with the switches.
-
-| figure | row limit | tt before | tt with the switches |
-|---|---|---|---|
-| supply current, den high | 50 uA | 9.19 uA | 9.19 uA |
-| supply current, den low | 10 nA | 1.38 nA | 0.69 nA |
-| port loading, worst port and den state | 15 fF | 14.14 fF | 14.29 fF |
-| law error | 0.004 dB | 0.0004 dB | 0.0004 dB |
-| flatness of vdet_out, 1.6 to 3.4 GHz | 0.1 dB | 0.038 dB | 0.048 dB |
-| tone step, within 0.01 dB | 200 ns | 119 ns | 119 ns |
-| den rise, within 0.01 dB | | not run | 297 ns |
-| match, nominal | | 0.0011 dB | 0.0010 dB |
-| loading error | 0.004 dB | 0.0026 dB | 0.0016 dB |
-| reading noise, rms (estimate) | 0.021 dB | 0.0181 dB | 0.0183 dB |
-| gain of vdet_in per squared port voltage | | 4.31 /V | 4.28 /V |
-| vdet_out reading at -22.5 dBm | | 2.38 mV | 2.36 mV |
-
-The den-low current halves, because the followers no longer leak from vdd with their gates at
-0 V and the three switches that cut them off leak less. The den rise (`den_rise_ns`, no row) plays both
-tones at the tester's levels while den rises and takes the time until both readings stay within
-0.01 dB of their final values. The tester waits 1 us after den rises, and the run lasts 1.1 us
-after the edge so that a figure up to that wait can be read. It costs about 70 s a corner. The
-same function run by hand on the extraction at the slow and the fast process and passives gave
-383 ns and 231 ns, so the slow corners settle well inside the wait too.
+The drain switches (MPD and MND) halved the den-low current at tt (1.38 nA before them), because
+the followers no longer leak from vdd with their gates at 0 V. They raised the port loading by
+0.15 fF and the flatness by 0.01 dB at tt, and left the law, the step and the noise as they were.
+The den rise plays both tones at the tester's levels while den rises and takes the time until both
+readings stay within 0.01 dB of their final values. The tester waits 1 us after den rises, and the
+run lasts 1.1 us after the edge so that a figure up to that wait can be read.
 
 ## Layout
 

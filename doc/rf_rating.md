@@ -164,12 +164,12 @@ its row.
 
 | corner | codes fc / bc | 2.44 GHz | 1.9 GHz | 5.5 GHz | rating_dbm | row | first failure at 2.44 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 7 / 12 | +3.75 | +5 | at least +8.75 | +3.75 | met | M1 gate to source, 1.620 V at +5 dBm |
+| tt | 7 / 12 | +3.75 | +5 | at least +8.75 | +3.75 | met | M1 gate to drain, 1.620 V at +5 dBm |
 | ff_cold | 11 / 15 | +1.25 | +2.5 | at least +8.75 | +1.25 | met | M1 drain to source, 1.629 V at +2.5 dBm |
 
 Run: `signoff sim signoff/antq.toml stress --corner CORNER -j 1` on 2026-12-23, extracted, ff_cold
 first. ss_hot and ss_cold were not rerun. M1 of resonator 1 now limits at every tone of both
-corners. At 1.9 GHz it fails at +6.25 dBm at tt (1.669 V gate to source) and at +3.75 dBm at
+corners. At 1.9 GHz it fails at +6.25 dBm at tt (1.669 V gate to drain) and at +3.75 dBm at
 ff_cold (1.605 V drain to source). At 0 dBm and 2.44 GHz it sees 1.553 V drain to source at
 ff_cold, 47 mV under its rating, so the row holds without work on M1, and R3 stays as drawn. Next
 at the first failing level come an off bank switch at tt (1.418 V drain to source) and the new
@@ -180,6 +180,21 @@ The follower's own peaks come from single levels run with the bench's functions 
 codes. At 0 dBm MFIN sees 0.42 V at 5.5 GHz and 0.34 V at 2.44 GHz at both corners, against the
 1.62 V of its earlier gate to drain at tt. MPDIN sees 1.383 V drain to source at 0 dBm and 5.5 GHz
 at ff_cold and 1.272 V at tt. The second and third attempts were not needed.
+
+The CI run of commit e3a0ce8 on a clean clone (2026-12-23, extracted) then ran the stress bench at
+all four corners with the drain switches. The row is met at every corner, and a finger of M1 in
+resonator 1 sets every rating. The extraction names M1's drain net xq1_drain and its source tap1,
+and the pairs below are given in those terms.
+
+| corner | codes fc / bc | 2.44 GHz | 1.9 GHz | 5.5 GHz | rating_dbm | first failure at the limiting tone |
+|---|---|---|---|---|---|---|
+| tt | 7 / 12 | +3.75 | +5 | at least +8.75 | +3.75 | gate to drain, 1.620 V at +5 dBm, 2.44 GHz |
+| ss_hot | 4 / 9 | +6.25 | +6.25 | at least +8.75 | +6.25 | gate to drain, 1.730 V at +7.5 dBm, 2.44 GHz |
+| ss_cold | 4 / 9 | +6.25 | +5 | at least +8.75 | +5 | gate to bulk, 1.618 V at +6.25 dBm, 1.9 GHz |
+| ff_cold | 11 / 15 | +1.25 | +2.5 | at least +8.75 | +1.25 | drain to source, 1.629 V at +2.5 dBm, 2.44 GHz |
+
+So the datasheet's RF input rating is +1.25 dBm at 2.44 GHz, +2.5 dBm at 1.9 GHz and at least
++8.75 dBm at 5.5 GHz, each the least over the corners.
 
 ## Full sweep
 
@@ -226,29 +241,13 @@ because the filter's gain rises with level (at tt, -2.13 dB at 0 dBm and -1.74 d
 the stress runs above). Where no level reaches 1 dB, the rating stands in for P1dB and the figure
 of merit is a lower bound.
 
-The compression sweep was rerun at two corners (`make build/compression/tt.csv
-build/compression/ff_cold.csv`, 2026-12-23, extracted, 793 s two at a time). Each ran 14 levels
-from -30 to -4 dBm, and the gain moved +0.051 dB at tt and +0.088 dB at ff_cold by -4 dBm, so
-neither reaches a 1-dB point under the rating. ss_hot and ss_cold were not rerun, and `make fom`
-was not run, since it needs a whole sign-off run with the rf_input_rating row. The rating has
-since risen to +1.25 dBm, so the sweep now goes on to 0 dBm, and it has not been rerun there.
+`make compression` and `make fom` were rerun at the four corners on 2026-12-23 with the rating at
++1.25 dBm, so each sweep ends at 0 dBm. The gain moved +0.11 to +0.25 dB by then, so no corner
+reaches a 1-dB point under the rating and each figure of merit is a lower bound (RF views design
+note).
 
 ## Absolute maximum ratings
 
-The text for the datasheet's table. Every voltage is with respect to vss. The RF ratings are the
-lesser of tt and ff_cold at the trimmed codes, from the runs with the detector's drain switches.
-ss_hot and ss_cold have not been run with them.
-
-| parameter | min | max | unit | condition |
-|---|---|---|---|---|
-| supply vdd | -0.3 | 1.6 | V | the minimum keeps the n-well junctions off |
-| fc0 to fc3, bc0 to bc4 | vdd - 1.6 | 1.6 | V | the pins drive only gates |
-| iref | -0.3 | 1.6 | V | the minimum keeps the mirror's drain junction off |
-| RF input at rfin, 2.44 GHz | | +1.25 | dBm | available power from 50 ohm, rfin at 0 V DC |
-| RF input at rfin, 1.9 GHz | | +2.5 | dBm | as above |
-| RF input at rfin, 5.5 GHz | | +8.75 | dBm | as above, the highest level tried |
-| operating temperature | -20 | 85 | C | the process specification states its 1.65 V gate condition at 125 C |
-
-rfout was never driven. The filter is symmetric, so rfout should rate like rfin, but no run shows
-it. A DC level on rfin or rfout other than 0 V is not rated. res1, tap1, res2 and tap2 connect
-only to the integrator's inductors and are not rated for any outside drive.
+The datasheet's table of absolute maximum ratings takes its RF ratings from the four-corner run
+above and its voltage ratings from the table of rated voltages. rfout was never driven. The filter
+is symmetric, so rfout should rate like rfin, but no run shows it.

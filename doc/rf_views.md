@@ -93,29 +93,25 @@ fits 8 to 16 ns, checked at -30 and -15 dBm only), and each level runs in a fres
 transients in one session drift. The gain is the transducer gain 2 v(rfout) / Voc, and the output
 power is the power delivered into the 50 ohm load (input power plus gain). The small-signal gain
 is the gain at -30 dBm, and the input 1-dB compression point is interpolated linearly between the
-two levels either side of the first 1 dB drop. If the gain has not dropped by 1 dB at 0 dBm, the
-sweep goes on in 2 dB steps to at most +10 dBm. If it still has not, the bench prints the drop at
-the last level and reports the point as beyond it.
+two levels either side of the first level at which the gain has moved 1 dB from small signal,
+up or down, because this filter's gain rises with level. The sweep stops at the datasheet's RF
+input rating at 2.44 GHz (+1.25 dBm, RF input rating design note), so its last level is 0 dBm. If
+the gain has not moved 1 dB by then, the bench prints the change at the last level and reports the
+point as beyond it.
 
-Run: `make compression` (2026-12-23), extracted.
+Run: `make compression` (2026-12-23), extracted, 16 levels from -30 to 0 dBm at each corner.
 
-| corner | gain change at 0 dBm (dB) | largest gain change (dB) | gain change at +10 dBm (dB) | input P1dB |
-|---|---|---|---|---|
-| tt | +0.18 | +0.89 at +8 dBm | +0.60 | beyond +10 dBm |
-| ss_hot | +0.12 | +0.52 at +8 dBm | +0.17 | beyond +10 dBm |
-| ss_cold | +0.19 | +0.79 at +8 dBm | +0.74 | beyond +10 dBm |
-| ff_cold | +0.29 | +1.41 at +8 dBm | +0.97 | beyond +10 dBm |
+| corner | small-signal gain (dB) | gain change at 0 dBm (dB) | input P1dB |
+|---|---|---|---|
+| tt | -2.28 | +0.15 | beyond 0 dBm, the rating |
+| ss_hot | -2.31 | +0.11 | beyond 0 dBm, the rating |
+| ss_cold | -2.33 | +0.18 | beyond 0 dBm, the rating |
+| ff_cold | -2.28 | +0.25 | beyond 0 dBm, the rating |
 
-The gain changes are against the sweep's own small-signal gain at -30 dBm. For comparison, the
-cells make up 0.4 to 1.1 dB of the loss at the held codes (the model's loss at bias code 0 against
-the held code, `make model-map`).
-
-The filter does not compress within the sweep at any corner. Its gain expands instead, by up to
-1.4 dB at +8 dBm, and only between +8 and +10 dBm does it start to fall again. Note that the gain
-at these levels is still above its small-signal value, so the 1-dB point lies somewhere above
-+10 dBm of available power, where the input swing exceeds the supply. A one-off 64 ns run at
-+8 dBm (tt, extracted, not kept as a bench) showed the gain 0.05 dB lower at 54 to 64 ns than in
-the bench's window, so the expansion is not an artefact of an unsettled bias.
+The filter neither compresses nor expands by 1 dB within its rating at any corner. Its gain rises
+slowly with level, by 0.11 to 0.25 dB at 0 dBm. Runs past the rating, before it was set, showed
+the expansion growing to 1.4 dB at +8 dBm at ff_cold, where M1 sees well over its rated voltage,
+so no figure above the rating is given here.
 
 ## Figure of merit
 
@@ -132,23 +128,24 @@ and 89.6 dB.
 `make fom` takes f0 (filter.fc_mhz), the bandwidth (filter.bw3db_mhz) and the noise figure
 (filter.nf_db, at 290 K) from the sign-off's values table, and P1dB from the compression sweep.
 For Pdc it takes the compression bench's own supply power at -30 dBm (supply and reference
-current times the supply voltage), because the sign-off has a power row at tt only. Since P1dB is
-beyond +10 dBm at every corner, +10 dBm stands in for it and each FOM is a lower bound.
+current times the supply voltage), because the sign-off has a power row at tt only. P1dB is read
+no further than the RF input rating. Since the gain moves less than 1 dB up to the rating at every
+corner, the last level of the sweep (0 dBm) stands in for P1dB and each FOM is a lower bound.
 
-Runs: `signoff run signoff/antq.toml -j 2` for the values table, then `make compression` and
-`make fom` (all 2026-12-23), extracted.
+Runs: the values table of the CI run of commit e3a0ce8 on a clean clone, then `make compression`
+and `make fom` (all 2026-12-23), extracted.
 
 | corner | Pdc (mW) | input P1dB | FOM (dB) |
 |---|---|---|---|
-| tt | 0.470 | beyond +10 dBm | at least 110.6 |
-| ss_hot | 0.348 | beyond +10 dBm | at least 111.5 |
-| ss_cold | 0.238 | beyond +10 dBm | at least 114.1 |
-| ff_cold | 0.735 | beyond +10 dBm | at least 108.8 |
+| tt | 0.514 | beyond 0 dBm | at least 100.1 |
+| ss_hot | 0.377 | beyond 0 dBm | at least 101.2 |
+| ss_cold | 0.260 | beyond 0 dBm | at least 103.8 |
+| ff_cold | 0.674 | beyond 0 dBm | at least 99.3 |
 
-The centre frequency, bandwidth and noise figure that went in come from the values table of that
-sign-off run, and `make fom` prints them beside each figure.
+The centre frequency, bandwidth and noise figure that went in come from that values table, and
+`make fom` prints them beside each figure.
 
-These lie 19 to 31 dB above the paper's two filters, mostly because P1dB is at least 12 dB higher
-and the filter draws a third or less of their power. Note that the figure of merit rewards a
-filter that is hard to drive into compression with little current, and says nothing of its
-insertion loss or rejection.
+These lie 10 to 21 dB above the paper's two filters, mostly because P1dB is at least 2 dB higher
+even when capped at the rating, and the filter draws a third or less of their power. Note that the
+figure of merit rewards a filter that is hard to drive into compression with little current, and
+says nothing of its insertion loss or rejection.
