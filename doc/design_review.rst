@@ -264,8 +264,9 @@ case, with the fix the design carries and the test or run that checks it.
 Figures on the extracted core
 -----------------------------
 
-The repairs R8 to R11 and T1 to T4, as they stand on the extraction, from
-``signoff run signoff/antq.toml`` and the three configurations of the drawn cells:
+The repairs as they stand on the extraction, from the CI run of commit e3a0ce8 on a clean clone
+(2026-12-23), which ran ``signoff run`` on signoff/antq.toml and the configurations of the drawn
+cells and of the crossing:
 
 .. list-table::
    :header-rows: 1
@@ -277,28 +278,50 @@ The repairs R8 to R11 and T1 to T4, as they stand on the extraction, from
    * - R8, T2
      - ringing beyond 100 ns after the supply step, loop gates at the first step against their
        operating point
-     - 5.7e-8 mV (ss_cold); ``gate_settled_ratio`` 1.00 at every corner
+     - 2.3e-8 mV (ss_hot); ``gate_settled_ratio`` 1.00 at every corner
    * - R9
      - libngspice found by ``NGSPICE_LIBRARY`` or the loader
      - every command bench ran in CI on a clean clone
    * - R10, T1
      - ``tuning_span``
-     - 320.8 MHz at ff_cold (limit 300 MHz)
+     - 317.2 MHz at ff_cold (limit 300 MHz)
    * - R11
      - ``repeat_diff_db`` of the tone bench
      - 0 dB at every corner
    * - T3
      - CI wall time per configuration
-     - printed by ``make test``, in the README
+     - printed by ``make test`` with the CPU time, in the README
    * - T4
      - ``stability_re_zin`` on the extraction, ``gm_over_bound_schematic``
-     - 0.94 ohm (ss_cold); 0.20 to 0.44
+     - 0.89 ohm (ss_cold); 0.22 to 0.42
    * - S1
      - ``stability_re_zin`` in signoff/antq_resonators.toml
-     - 0.94 ohm (ss_cold)
+     - 0.89 ohm (ss_cold)
    * - S2
      - ``model_agreement``, with the codes of the production trim
-     - 0.009 dB (ff_cold)
+     - 0.018 dB (ff_cold)
+   * - D1, D10
+     - ``rf_input_rating``, the least over 2.44, 1.9 and 5.5 GHz
+     - +1.25 dBm (ff_cold), set by M1 of resonator 1; every corner in the RF input rating design
+       note
+   * - D2
+     - the README's main command on a fresh clone with an empty HOME
+     - ran and met every filter row at tt in 30 s
+   * - D3, D13
+     - held bias codes of the detector trim below the \|S21\| trim's
+     - 2 at every corner (``dettrim_bias_not_above_trim``), within 2N = 10 of the \|S21\| search
+   * - D8
+     - ``crossing_trim_code``, nominal and over 10 samples (signoff/antq_crossing.toml)
+     - 17 nominal, 16 to 19 over the samples (limits 20 and 27)
+   * - D9
+     - ``dettrim_frequency_code``, ``dettrim_midpoint_error``
+     - met at every corner; 0.85 MHz (ff_cold) against 5 MHz
+   * - D11
+     - CI wall and CPU time on 8 cores
+     - 802 s and 5,630 s (limits 1,500 s and 9,000 s)
+   * - D12
+     - ``detector_law`` and ``detector_flatness`` on the dettrim bench's own runs
+     - 0.00054 dB (ss_hot) and 0.077 dB (ff_cold)
 
 Planted faults
 --------------
