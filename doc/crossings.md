@@ -18,9 +18,9 @@ The crossings are defined in benches/crossings.toml, and `make crossings` runs e
     signoff sim benches/crossings.toml BENCH --corner CROSSING -j 2
 
 on Magic's extraction of the drawn cells, with the mismatch samples of every row that has them
-(30 for the DAC, 10 for the filter's loss and S11). The runs below were made on 2026-12-23 on the
-core with the detector pair and the bias DAC's 6-finger replica, before the bank's off-state
-divider and M1's drain resistor of the RF input rating design note were drawn. The first record,
+(30 for the DAC, 10 for the filter's loss and S11). The runs below were made with `make -j3
+crossings` on 2026-12-23 on the core as it stands: the detector pair with its drain switches, the
+bias DAC's 6-finger replica, the bank's off-state divider and M1's drain resistor. The first record,
 on the schematic of the first cut and without samples, missed the trim's shortage of DAC codes at
 the slow-transistor, best-case-passive crossing (design failures note). That crossing now has a
 configuration of its own, signoff/antq_crossing.toml, which CI runs.
@@ -47,25 +47,25 @@ supply from the operating point to the far end of its range and back.
 
 | crossing | codes fc / bc | bc tested | least Re(Zin) (ohm) at | gm over bound (schematic) | ringing (mV, limit 1) | gate settled |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 11 / 14 | 16 | 1.23 at 10 GHz | 0.41 | 2.3e-8 | 100 % |
-| ss_bcs_cold | 11 / 16 | 18 | 1.14 at 10 GHz | 0.35 | 1.8e-8 | 100 % |
-| ss_bcs_hot | 11 / 16 | 18 | 1.27 at 10 GHz | 0.39 | 2.7e-8 | 100 % |
-| ff_wcs_cold | 4 / 8 | 10 | 0.79 at 10 GHz | 0.27 | 6.4e-8 | 100 % |
-| ff_wcs_hot | 4 / 8 | 10 | 0.87 at 10 GHz | 0.30 | 5.4e-8 | 100 % |
+| ff_hot_low | 11 / 15 | 17 | 1.23 at 10 GHz | 0.42 | 1.9e-8 | 100 % |
+| ss_bcs_cold | 11 / 17 | 19 | 1.14 at 10 GHz | 0.35 | 1.2e-8 | 100 % |
+| ss_bcs_hot | 11 / 17 | 19 | 1.27 at 10 GHz | 0.40 | 2.2e-8 | 100 % |
+| ff_wcs_cold | 4 / 8 | 10 | 0.79 at 10 GHz | 0.26 | 1.8e-8 | 100 % |
+| ff_wcs_hot | 4 / 8 | 10 | 0.86 at 10 GHz | 0.30 | 2.4e-8 | 100 % |
 
 ## The whole filter (filter bench, 10 mismatch samples)
 
 | crossing | codes fc / bc | bc over samples | midpoint (MHz) | 3-dB BW (MHz) | loss (dB), worst sample | worst S11 (dB) | span (MHz) | NF (dB) | rejection at 1.5 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 11 / 14 | 13 to 17 | 2445.8 | 764 | 2.43, 2.44 | -16.6 | 319.4 | 5.31 | 28.6 |
-| ss_bcs_cold | 11 / 16 | 15 to 19 | 2450.8 | 769 | 2.50, 2.51 | -16.6 | 319.9 | 4.05 | 28.6 |
-| ss_bcs_hot | 11 / 16 | 15 to 19 | 2446.6 | 765 | 2.44, 2.45 | -16.6 | 317.5 | 5.29 | 28.6 |
-| ff_wcs_cold | 4 / 8 | 7 to 9 | 2449.9 | 943 | 2.18, 2.22 | -14.3 | 356.7 | 3.35 | 23.4 |
-| ff_wcs_hot | 4 / 8 | 7 to 9 | 2445.9 | 938 | 2.15, 2.18 | -14.2 | 354.7 | 4.41 | 23.4 |
+| ff_hot_low | 11 / 15 | 14 to 16 | 2444.7 | 763 | 2.42, 2.44 | -16.5 | 316.2 | 5.34 | 28.6 |
+| ss_bcs_cold | 11 / 17 | 16 to 19 | 2449.8 | 768 | 2.50, 2.50 | -16.5 | 316.8 | 4.06 | 28.6 |
+| ss_bcs_hot | 11 / 17 | 16 to 19 | 2445.7 | 764 | 2.44, 2.45 | -16.5 | 314.3 | 5.30 | 28.6 |
+| ff_wcs_cold | 4 / 8 | 7 to 9 | 2448.8 | 941 | 2.20, 2.22 | -14.1 | 354.1 | 3.32 | 23.3 |
+| ff_wcs_hot | 4 / 8 | 7 to 9 | 2444.7 | 937 | 2.17, 2.19 | -13.9 | 351.8 | 4.38 | 23.3 |
 
 The passives set the frequency code more than the transistors do: with best-case MIMs the bank
 needs code 11 whatever the transistors, and with worst-case MIMs code 4. Slow transistors with
-best-case passives need the most bias current, and the DAC now holds them at code 16 (19 at most
+best-case passives need the most bias current, and the DAC now holds them at code 17 (19 at most
 over the samples), inside the limits of 20 nominal and 27 for every sample. The widest band and the
 lowest rejection come with worst-case passives and fast transistors, where the low bias code
 leaves the resonators with the least Q enhancement.
