@@ -194,7 +194,8 @@ A blank cell is a corner at which the row is not held. The trim held these codes
 
 The supply power is the tone bench's, and the specification holds it at tt alone. The noise figure
 is referred to a 290 K source (RF views design note, Noise figure). The bias DAC was also run at
-the crossings of the ranges on the schematic (crossings design note).
+the crossings of the ranges on the extraction, with its mismatch samples, together with the
+stability and filter benches (crossings design note).
 
 Three records made outside the sign-off describe the filter beyond its rows, all on the extracted
 core at the held codes. `make touchstone` writes a Touchstone file for each corner, `make
