@@ -171,8 +171,8 @@ def loss_rows_at(session, corner, fc, bc):
 
 def write_detector_curves(folder, transfers):
     """Each detector's reading against available power, and the output detector's flatness."""
-    x_in, readings_in = transfers.points["in"]
-    x_out, readings_out = transfers.points["out"]
+    _, readings_in = transfers.points["in"]
+    _, readings_out = transfers.points["out"]
     if readings_in.size != len(LAW_DBM) or readings_out.size != len(LAW_DBM):
         raise BenchError("the law runs do not match the law's levels")
     write_curve(folder, DETECTOR_LAW, power_dbm=LAW_DBM, rfin_reading_v=readings_in,
