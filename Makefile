@@ -7,7 +7,7 @@ XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists layout model test clean rolloff crossings zin-wide plots datasheet-plots model-map \
-    model-temperature touchstone compression fom results-tables stress-sweep FORCE
+    model-temperature touchstone compression fom results-tables stress-sweep flow FORCE
 
 .DEFAULT_GOAL := all
 all: netlists layout model
@@ -70,7 +70,8 @@ MAIN_CONFIG := signoff/antq.toml
 SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 test: netlists layout model
-	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests
+	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests \
+	  flow/tests
 	@mkdir -p build/test; rm -f build/test/*.log build/test/*.time
 	@signoff_lane() { \
 	  cores=$$1; shift; \
@@ -95,6 +96,10 @@ test: netlists layout model
 	  signoff_lane $$cores $(MAIN_CONFIG) $(SMALL_CONFIGS); \
 	fi
 	@echo "== signoff/pending"; cat signoff/pending
+
+# the trim search through the stock OpenROAD flow in build/flow, with the bench's figures
+flow:
+	$(PYTHON) -m flow.bench
 
 # Block benches at the crossings of the ranges, once outside CI; each run keeps its own folder
 CROSSING_CORNERS := ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
