@@ -6,11 +6,11 @@ DRAWN := antq_qcell antq_capbank antq_bias antq_pdet antq_resonators antq_core
 XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout model test clean rolloff crossings zin-wide plots datasheet-plots model-map \
+.PHONY: all netlists layout model lef test clean rolloff crossings zin-wide plots datasheet-plots model-map \
     model-temperature touchstone compression fom results-tables stress-sweep FORCE
 
 .DEFAULT_GOAL := all
-all: netlists layout model
+all: netlists layout model lef
 
 netlists: $(CELLS:%=build/xschem/%.spice) $(DRAWN:%=build/schematic/%.spice)
 
@@ -44,6 +44,13 @@ $(DRAWN:%=build/gds/%.gds) &: $(wildcard layout/*.tcl) layout/fix_gds.py
 	@grep -q "^antq_core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	for cell in $(DRAWN); do $(PYTHON) layout/fix_gds.py build/layout/$$cell.gds build/gds/$$cell.gds || exit 1; done
 
+# the core's abstract for the SoC's place and route, from its GDS
+lef: build/lef/antq_core.lef
+
+build/lef/antq_core.lef: build/gds/antq_core.gds spice/antq_core.spice layout/lef.py
+	@mkdir -p build/lef
+	$(PYTHON) layout/lef.py build/gds/antq_core.gds spice/antq_core.spice $@
+
 # the Verilog-A model, one module a block
 MODULES := antq_resonator antq_bank antq_jinv
 
@@ -69,7 +76,7 @@ SMALL_LANE_CORES := 2
 MAIN_CONFIG := signoff/antq.toml
 SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-test: netlists layout model
+test: netlists layout model lef
 	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests
 	@mkdir -p build/test; rm -f build/test/*.log build/test/*.time
 	@signoff_lane() { \

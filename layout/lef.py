@@ -1,0 +1,180 @@
+"""LEF abstract of a drawn block from its GDS, for the SoC's placement and routing.
+
+Usage: python3 layout/lef.py IN.gds SUBCIRCUIT.spice OUT.lef
+"""
+
+import re
+import sys
+
+import klayout.db as db
+
+# IHP SG13G2 metals as GDS layer and the kit's LEF name, bottom up, with the least spacing of
+# the kit's tech LEF (sg13g2_tech.lef)
+METALS = [
+    (8, "Metal1", 0.18),
+    (10, "Metal2", 0.21),
+    (30, "Metal3", 0.21),
+    (50, "Metal4", 0.21),
+    (67, "Metal5", 0.21),
+    (126, "TopMetal1", 1.64),
+    (134, "TopMetal2", 2.0),
+]
+DRAWING, PIN, LABEL = 0, 2, 25
+
+# direction and use of each pin, by name
+KINDS = [
+    (r"rfin|iref", "INPUT", "ANALOG"),
+    (r"rfout|vdet_(in|out|ref)", "OUTPUT", "ANALOG"),
+    (r"(res|tap)\d", "INOUT", "ANALOG"),
+    (r"fc\d|bc\d|den", "INPUT", "SIGNAL"),
+    (r"vdd", "INOUT", "POWER"),
+    (r"vss", "INOUT", "GROUND"),
+]
+
+
+class AbstractError(Exception):
+    pass
+
+
+def subcircuit_ports(path, name):
+    """The ports of .subckt NAME in order, continuation lines joined."""
+    with open(path) as deck:
+        text = re.sub(r"\n\+", " ", deck.read())
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)", text, re.M | re.I)
+    if not found:
+        raise AbstractError(f"{path} holds no .subckt {name}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def kind_of(pin):
+    for pattern, direction, use in KINDS:
+        if re.fullmatch(pattern, pin):
+            return direction, use
+    raise AbstractError(f"no direction is known for pin {pin}")
+
+
+def pins_of(layout, cell):
+    """{pin: (metal index, box)}: each label of the top cell on a metal, with the pin box under it."""
+    pins = {}
+    for index, (number, name, _) in enumerate(METALS):
+        labels = layout.find_layer(number, LABEL)
+        if labels is None:
+            continue
+        boxes = layout.find_layer(number, PIN)
+        for shape in cell.shapes(labels).each():
+            if not shape.is_text():
+                continue
+            point = db.Point(shape.text.x, shape.text.y)
+            under = [pin.box for pin in cell.shapes(boxes).each() if pin.is_box() and pin.box.contains(point)] \
+                if boxes is not None else []
+            if len(under) != 1:
+                raise AbstractError(f"label {shape.text_string} on {name} has {len(under)} pin boxes under it, not one")
+            if shape.text_string in pins:
+                raise AbstractError(f"pin {shape.text_string} is labelled twice")
+            pins[shape.text_string] = (index, under[0])
+    return pins
+
+
+def rectangles(region):
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids():
+            if not piece.is_box():
+                raise AbstractError(f"an obstruction at {piece.bbox()} is not Manhattan")
+            yield piece.bbox()
+
+
+def abstract(source, spice, cell_name=None):
+    layout = db.Layout()
+    layout.read(source)
+    cell = layout.cell(cell_name) if cell_name else layout.top_cell()
+    if cell is None:
+        raise AbstractError(f"{source} holds no cell {cell_name}")
+    ports = subcircuit_ports(spice, cell.name)
+    pins = pins_of(layout, cell)
+    if missing := [port for port in ports if port not in pins]:
+        raise AbstractError(f"ports without a pin in the layout: {' '.join(missing)}")
+    if strangers := [pin for pin in pins if pin not in ports]:
+        raise AbstractError(f"pins that are no port of {spice}: {' '.join(strangers)}")
+
+    outline = cell.bbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise AbstractError(f"{cell.name} has its lower-left corner at {outline.p1}, not at the origin")
+
+    metal = {}
+    for index, (number, name, _) in enumerate(METALS):
+        layer = layout.find_layer(number, DRAWING)
+        metal[index] = db.Region(cell.begin_shapes_rec(layer)) if layer is not None else db.Region()
+    for pin, (index, box) in pins.items():
+        if not (db.Region(box) - metal[index]).is_empty():
+            raise AbstractError(f"pin {pin} at {box} is not all drawn {METALS[index][1]}")
+
+    # Every metal is closed over the whole block except a gap of one spacing around each pin, so
+    # that no wire of the SoC runs over the resonators. Metal of any net inside that gap stays
+    # obstructed.
+    obstructions = {}
+    for index, (_, _, spacing) in enumerate(METALS):
+        own = db.Region([box for layer, box in pins.values() if layer == index])
+        gap = own.sized(round(spacing / layout.dbu))
+        obstructions[index] = (db.Region(outline) - gap) + ((metal[index] & gap) - own)
+
+    return cell.name, outline, [(port, *pins[port]) for port in ports], obstructions, layout.dbu
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def rect(box, dbu):
+    return "RECT " + " ".join(number(value * dbu) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def lef_text(name, outline, pins, obstructions, dbu, source):
+    lines = [
+        f"# antq: abstract of {name}, generated by layout/lef.py from {source}; do not edit",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {number(outline.width() * dbu)} BY {number(outline.height() * dbu)} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for pin, index, box in pins:
+        direction, use = kind_of(pin)
+        lines += [
+            f"  PIN {pin}",
+            f"    DIRECTION {direction} ;",
+            f"    USE {use} ;",
+            "    PORT",
+            f"      LAYER {METALS[index][1]} ;",
+            f"        {rect(box, dbu)} ;",
+            "    END",
+            f"  END {pin}",
+        ]
+    lines.append("  OBS")
+    for index, region in obstructions.items():
+        lines.append(f"    LAYER {METALS[index][1]} ;")
+        lines += [f"      {rect(box, dbu)} ;" for box in rectangles(region)]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(source, spice, target):
+    try:
+        name, outline, pins, obstructions, dbu = abstract(source, spice)
+        text = lef_text(name, outline, pins, obstructions, dbu, source)
+    except (AbstractError, OSError, RuntimeError) as error:
+        sys.exit(f"lef: {error}")
+    with open(target, "w") as out:
+        out.write(text)
+    print(f"lef: {name}, {number(outline.width() * dbu)} by {number(outline.height() * dbu)} um, "
+          f"{len(pins)} pins, written to {target}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: lef.py IN.gds SUBCIRCUIT.spice OUT.lef")
+    main(*sys.argv[1:])

@@ -129,11 +129,12 @@ filter at the typical corner and print its figures:
     make && signoff sim signoff/antq.toml filter --corner tt
 
 `make` runs the xschem netlister, layout/antq_core.tcl in Magic (which writes the GDS of every
-drawn cell into build/gds) and OpenVAF. The benches simulate Magic's extraction of those cells; `--schematic` runs the same
+drawn cell into build/gds), layout/lef.py (the core's LEF abstract, build/lef/antq_core.lef) and
+OpenVAF. The benches simulate Magic's extraction of those cells; `--schematic` runs the same
 bench on the schematic instead.
 
 Run the tests, which are the unit tests of the trim, the bench measurements, the inductor model,
-the GDS repair, the model's fit and the results tables, and then `signoff run` on every
+the GDS repair, the macro's views, the model's fit and the results tables, and then `signoff run` on every
 configuration in signoff/, and print the pending list:
 
     make test

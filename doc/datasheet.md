@@ -37,9 +37,46 @@ each terminal), which the integrator replaces with the real spirals.
 | vdet_ref | out | DC, as above | the detectors' replica, the zero of both readings |
 | vdd | supply | 1.2 V | supply of the cells, the DAC and the bank drivers |
 | vss | ground | 0 V | ground, the inductors' far ends (p3) and the RF ground |
+| res1, res2 | inout | RF, at vss through the inductor | resonator node, to the end (p1) of inductor 1 or 2 |
+| tap1, tap2 | inout | RF, at vss through the inductor | source of the Q-enhancement cell, to the tap (p2) of inductor 1 or 2 |
 
-The core (antq_core) has four more pins for the inductors: res1 and res2 go to each inductor's end
-(p1) and tap1 and tap2 to its tap (p2). Each inductor's other end (p3) goes to vss.
+The last four pins belong to the core (antq_core) alone. They carry the inductors, whose other
+ends (p3) go to vss, and the macro with its inductors has none of them.
+
+The limits at each pin are gathered below from this datasheet's own tables, and each row names the
+table it comes from. The temperature range is -20 to 85 C (Operating conditions), and every voltage
+is taken against vss. The Results rows are from `signoff run signoff/antq.toml` of 2026-12-23.
+
+| pin | quantity | min | typical | max | unit | from |
+|---|---|---|---|---|---|---|
+| rfin | source impedance | | 50 | | ohm | Operating conditions |
+| rfin | DC level, driven from outside | 0 | | 0 | V | Absolute maximum ratings, which rate rfin at 0 V DC alone |
+| rfin | available power from 50 ohm at 2.44 GHz | | | +1.25 | dBm | Absolute maximum ratings |
+| rfin | available power from 50 ohm at 1.9 GHz | | | +2.5 | dBm | Absolute maximum ratings |
+| rfin | available power from 50 ohm at 5.5 GHz | | | +8.75 | dBm | Absolute maximum ratings, the highest level tried |
+| rfin | tester tone in trim mode | | -20 | | dBm | Trim mode |
+| rfout | load impedance | | 50 | | ohm | Operating conditions |
+| rfout | DC level, driven from outside | 0 | | 0 | V | Absolute maximum ratings |
+| rfout | RF power driven into the pin | | | not rated | | Absolute maximum ratings, rfout was never driven |
+| res1, tap1, res2, tap2 | load | | | | | the integrator's inductors and nothing else (Absolute maximum ratings) |
+| res1, tap1, res2, tap2 | voltage swing | | | | | no figure of its own, since at rfin's rating every device on these nodes stays inside 1.6 V and every MIM inside 15 V (Absolute maximum ratings) |
+| iref | current into the pin | | 10 at 27 C, PTAT | | uA | Operating conditions |
+| iref | resistance of the source | 1 | | | Mohm | Operating conditions |
+| iref | voltage in operation | | 0.4 | | V | Pins |
+| iref | voltage | -0.3 | | 1.6 | V | Absolute maximum ratings |
+| fc0 to fc3, bc0 to bc4 | level, driven before use and held | 0 | | vdd | V | Operating conditions (0 or vdd) |
+| den | level | 0 | | vdd | V | Pins (0 or vdd) |
+| fc0 to fc3, bc0 to bc4, den | voltage | vdd - 1.6 | | 1.6 | V | Absolute maximum ratings |
+| fc0 to fc3, bc0 to bc4, den | DC current | | 0 | | | Absolute maximum ratings, the pins drive only gates |
+| vdet_in, vdet_out, vdet_ref | load resistance | 10 | | | Mohm | Pins, the tester's voltmeter |
+| vdet_in, vdet_out, vdet_ref | load capacitance | | 1 | | pF | the voltmeter of the detector benches (detector design note) |
+| vdet_in, vdet_out, vdet_ref | driven from outside | | | never | | Absolute maximum ratings |
+| vdd | voltage in operation | 1.08 | 1.2 | 1.32 | V | Operating conditions, 1.2 V at the trim |
+| vdd | voltage | -0.3 | | 1.6 | V | Absolute maximum ratings |
+| vdd | supply power after trim | | 0.51 at tt | 3 | mW | Results (supply power after trim) |
+| vdd | detector pair's current, den high | | 9.19 at tt | 50 | uA | Results (14.6 uA at ff_cold) |
+| vdd | detector pair's current, den low | | 0.69 at tt | 10 | nA | Results (0.98 nA at ff_cold) |
+| vss | level | | 0 | | V | the reference of every voltage |
 
 ## Operating conditions
 
@@ -279,6 +316,21 @@ into build/touchstone.
 Outside CI the model makes two records, a map of every pair of codes at each corner (`make
 model-map`) and the held codes from -20 to 85 C at tt (`make model-temperature`). Their figures are
 in the Verilog-A model design note.
+
+The SoC places the core as a hard macro with three more views, each with the subcircuit's ports in
+the order of spice/antq_core.spice. `make lef` (part of `make`) writes the LEF abstract
+build/lef/antq_core.lef from the core's GDS with layout/lef.py. It is a CLASS BLOCK of 263.36 by
+201.2 um in the kit's layer names (sg13g2_tech.lef), whose pins are the port boxes drawn at the
+core's edges (layout design note, Pins). Every metal from Metal1 to TopMetal2 is obstructed over the
+whole core except one spacing around each pin, because a SoC wire over the resonators would couple
+into them. The LEF gives no antenna figures. The `lef` check of signoff/antq_core.toml compares it
+with the layout (size, pins on their own nets, all metal covered), and it passed in `signoff run
+signoff/antq_core.toml` of 2026-12-23. The Verilog stub views/antq_core.v is an empty black-box
+module for the SoC netlist, supplies included, and xschem/antq_core.sym is a symbol for schematics
+above the core. The symbol is a primitive, so xschem writes only the instance line and the deck
+must include the core's netlist (build/schematic/antq_core.spice, or its extraction). Both are
+written by hand, and layout/tests/test_views.py checks that the stub, the symbol and the built LEF
+have the subcircuit's ports.
 
 ## Layout
 
