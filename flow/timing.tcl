@@ -1,5 +1,5 @@
-# One corner of the routed trim search, alone: its Liberty, the final parasitics, the 5 % derate
-# of the SDC. Run by flow/bench.py with TIMING_LIB, TIMING_ODB, TIMING_SPEF and TIMING_SDC set.
+# The routed trim search timed at one corner alone, with the final parasitics and the SDC's derate.
+# flow/bench.py sets TIMING_LIB, TIMING_ODB, TIMING_SPEF and TIMING_SDC.
 read_liberty $::env(TIMING_LIB)
 read_db $::env(TIMING_ODB)
 read_sdc $::env(TIMING_SDC)
