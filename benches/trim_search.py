@@ -19,6 +19,8 @@ CASE_LINE = re.compile(r"^case (\S+): readings (\d+) fc (\d+) bc (\d+) fail (\d+
 CHECK_LINE = re.compile(r"^check failed in case (\S+)")
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$")
 SECONDS = 300
+# the search's own budget of readings for one trim, zero readings included
+MOST_READINGS = 300
 
 
 def run(command, folder, log):
@@ -94,6 +96,9 @@ def main():
         print("\n".join(line for line in output.splitlines() if line.startswith(("case", "check"))))
         readings[case.name] = count
         failures += missed
+        if count > MOST_READINGS:
+            print(f"case {case.name}: {count} readings, over the search's {MOST_READINGS}")
+            failures += 1
         counted += 1
 
     print("\n  case               corner    fc  bc  reason  search readings  procedure readings")

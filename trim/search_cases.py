@@ -370,10 +370,11 @@ def _midpoints(case, bias_code):
     return sweep_frequency_codes(_Counter(tester), bias_code)
 
 
-def near_tie_case(base: Case, margin_hz=0.3e6, steps=40):
+def near_tie_case(base: Case, margin_hz=0.3e6, lower_nearer=True, steps=40):
     """The base part with its bank scaled until the first sweep's two codes around 2.44 GHz lie
-    within margin_hz of equal distance from it, the lower code the nearer. A larger bank lowers
-    both midpoints, so the gap between the distances grows with the scale."""
+    within margin_hz of equal distance from it, the lower or the upper code the nearer. A larger
+    bank lowers both midpoints, so the gap between the distances grows with the scale. The words
+    move in steps, so the gap does too, by some kHz."""
     sweep = _midpoints(base, 0)
     lower = max(code for code, mid in sweep.midpoints_hz.items() if mid >= CENTRE_HZ)
 
@@ -387,9 +388,9 @@ def near_tie_case(base: Case, margin_hz=0.3e6, steps=40):
     for _ in range(steps):
         middle = 0.5 * (low + high)
         value = gap(middle)
-        if 0 < value <= margin_hz:
-            return Case(**{**base.__dict__, "bank_scale": round(middle, 9)})
-        if value <= 0:
+        if (0 < value <= margin_hz) if lower_nearer else (-margin_hz <= value < -1.0):
+            return Case(**{**base.__dict__, "bank_scale": round(middle, 12)})
+        if value <= (0 if lower_nearer else -margin_hz / 2):
             low = middle
         else:
             high = middle
@@ -428,6 +429,9 @@ def made_cases():
     bases = {case.corner: case for case in base_cases()}
     cases = list(bases.values())
     cases.append(Case(**{**near_tie_case(bases["tt"]).__dict__, "name": "near_tie"}))
+    cases.append(Case(**{**near_tie_case(bases["ss_hot"], 50e3).__dict__, "name": "near_tie_close"}))
+    cases.append(Case(**{**near_tie_case(bases["ss_cold"], 50e3, lower_nearer=False).__dict__,
+                         "name": "near_tie_upper"}))
     cases.append(Case(**{**late_bias_case(bases["ss_cold"]).__dict__, "name": "late_bias"}))
     cases.append(Case(**{**bases["ff_cold"].__dict__, "name": "edge_off_sweep",
                          "bank_scale": EDGE_OFF_BANK_SCALE}))
