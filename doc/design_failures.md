@@ -196,3 +196,13 @@ Each follower's drain now has a switch of its own to vdd, which den low opens, a
 vss, so every terminal rests at vss and MFIN sees only the coupled swing, 0.42 V at 0 dBm. The
 rating is now +3.75 dBm at tt and +1.25 dBm at ff_cold, set by M1 (RF input rating design note,
 The detector's input follower), and the CI run on a clean clone met it at all four corners.
+
+## Trim search lost its upper edges
+
+The first run of the trim search in Icarus held fc 9 and bc 12 at tt where the procedure holds fc 8
+and bc 6, after only one reading of each upper edge. The tone bisection kept its bounds in 9 signed
+bits, which hold -1 to 181, but it added them in 9 bits too: from the peak at tone 84 to the
+stand-in 181 the sum of 265 wrapped negative, so the bisection asked for tone 132 and then
+stopped with the edge off the sweep. Every code was taken as skipped above, and the first sweep
+picked the highest code it tried. The sum is now 10 bits wide, and all cases hold the procedure's
+codes (trim search design note, Results).
