@@ -202,7 +202,7 @@ The detector's input follower), and the CI run on a clean clone met it at all fo
 The first run of the trim search in Icarus held fc 9 and bc 12 at tt where the procedure holds fc 8
 and bc 6, after only one reading of each upper edge. The tone bisection kept its bounds in 9 signed
 bits, which hold -1 to 181, but it added them in 9 bits too: from the peak at tone 84 to the
-stand-in 181 the sum of 265 wrapped negative, so the bisection asked for tone 132 and then
-stopped with the edge off the sweep. Every code was taken as skipped above, and the first sweep
-picked the highest code it tried. The sum is now 10 bits wide, and all cases hold the procedure's
+stand-in 181 the sum of 265 wrapped negative. The bisection asked for tone 132 and then, its
+bounds wrapped too, stopped with the edge taken as off the sweep, so the sweeps compared the
+wrong codes. The sum is now 10 bits wide, and all cases hold the procedure's
 codes (trim search design note, Results).
