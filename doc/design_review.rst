@@ -184,7 +184,8 @@ case, with the fix the design carries and the test or run that checks it.
      - The detector tester takes S11 at the codes of each loss reading. The logic's threshold
        word comes with each reading.
      - dettrim bench (S11 at each reading's codes, with a -40 dB residual in the direction
-       that reads more loss); the logic's bench with the search
+       that reads more loss); trim_search bench, whose threshold word changes with the codes of
+       every reading
    * - D5
      - high
      - Settling with the tone on, mismatch with tones and a stepped stress sweep would have put
@@ -205,7 +206,9 @@ case, with the fix the design carries and the test or run that checks it.
      - medium
      - Static tables in the logic's bench read the same however long the logic waits.
      - Readings settle exponentially in the logic's bench, which asserts the waits.
-     - the logic's bench, built with the tester-side search (pending)
+     - trim_search bench: 0 failed checks in 11 cases; the planted slip
+       ``trim_search_bias_wait_short`` (a 50-cycle bias wait) fails 136 checks (trim search
+       design note, from a run at commit 51d7e8e)
    * - D8
      - high
      - At the crossing of ss transistors and best-case passives the trim held bias code 26 and

@@ -149,6 +149,13 @@ midpoints lie within 10 MHz of equal distance from 2.44 GHz, and the detector sw
 stay within 5 MHz of the |S21| sweep's. The procedure takes about 5,800 readings (two sweeps of 16 codes by 181 tones, their
 zero readings, and the bias steps), printed by the dettrim bench as `readings`.
 
+On a production tester the procedure runs as logic, rtl/antq_trim_search.sv, on the tester's
+50 MHz clock. It drives fc, bc, den and the tone, takes the voltmeter's 16-bit words with a
+threshold word for the loss at the current codes, and holds the procedure's codes in about 200
+readings (at most 282 over its test cases) by bisection on the tones and on both codes. It waits
+5 us after a bias-code change and 1 us after any other change before a reading (trim search
+design note).
+
 The tester's side lives in trim/detector.py behind the same tester interface as the |S21| trim.
 The detector design note gives the law, the flatness, the zero, the step response, the current
 and each term of E as measured.
