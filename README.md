@@ -182,6 +182,34 @@ voltmeter (trim/detector.py), which turns readings into |S21| through the detect
 law, the tester's S11 and a guard band. The ngspice binding (simulator/) runs the whole filter in
 one libngspice session, so a mismatch sample keeps its draw through the trim.
 
+## Trim search
+
+The production tester runs the trim as logic, rtl/antq_trim_search.sv (with rtl/antq_trim_log2.sv
+and rtl/antq_trim_divide.sv), on its 50 MHz clock. It drives fc, bc, den, a tone index (1.6 GHz
+plus 10 MHz steps) and tone_on, asks for readings, and takes the voltmeter's signed words for
+vdet_out and vdet_in against vdet_ref, with the tester's threshold word for the loss at the current
+codes. It returns the held codes, done, fail with a reason and the number of readings. It makes the
+Python procedure's decisions by bisection on the tones, the frequency code and the bias code, and
+waits 250 cycles after a bias-code change and 50 after any other change before a reading. The
+trim search design note gives its states, widths and waits.
+
+The trim_search bench runs it in Icarus against the procedure on the same detector words, made from
+each corner's Verilog-A model tables (tests/cases/trim_search, written by
+`python3 -m trim.search_cases` from a sign-off run). Readings per trim, from
+`python3 -m benches.trim_search` at commit 51d7e8e on the tables of the CI run of 2059e4a, with
+the search holding the procedure's codes in every case:
+
+| tables | fc / bc held | search readings | procedure readings |
+|---|---|---|---|
+| tt | 8 / 6 | 212 | 5,840 |
+| ss_hot | 5 / 5 | 220 | 5,838 |
+| ss_cold | 5 / 4 | 189 | 5,836 |
+| ff_cold | 11 / 10 | 247 | 5,848 |
+
+Seven more cases (near ties, a part that reaches the target only at bias code 30, a band whose
+upper edge leaves the sweep, a band with no complete code, a reset in the middle of a trim) take
+148 to 282 readings.
+
 ## Benches
 
 | bench | kind | rows |
@@ -197,6 +225,7 @@ one libngspice session, so a mismatch sample keeps its draw through the trim.
 | dettrim | command: the detectors' law and flatness from runs of antq_pdet alone, then the production trim through the detector tester on the extracted core's AC response, against \|S21\| sweeps of the same part, then the loss rows at its own codes | dettrim_*, detector_law, detector_flatness |
 | stress | command: trim, then 2.44, 1.9 and 5.5 GHz tones on the whole filter, bisection on the available power against every device's rated voltage | rf_input_rating |
 | model | command: trim, then block runs of the extracted resonators (every bias code), bank (every frequency code) and core (held codes) at the corner, the Verilog-A model fitted to them, and model and transistors compared at the held codes | model_agreement |
+| trim_search | command, once: the trim search in Icarus around the model tables of every corner, against the procedure on the same words, and its reset test | trim_search_bench, trim_search_cases, trim_search_reset |
 
 Targets outside CI, each run once and recorded in doc/:
 
@@ -220,7 +249,7 @@ Targets outside CI, each run once and recorded in doc/:
 
 doc/datasheet.md is the datasheet. doc/ also holds the design notes of the cell
 (qcell_rolloff.md), the bank (capbank.md), the DAC (bias_dac.md), the layout (layout.md), the
-Verilog-A model (model.md), the detector pair (pdet.md), the RF input rating (rf_rating.md), the RF
+Verilog-A model (model.md), the detector pair (pdet.md), the trim search (trim_search.md), the RF input rating (rf_rating.md), the RF
 views (rf_views.md) and the curve files (datasheet_curves.md), the crossings (crossings.md), the
 CI time (ci_time.md), the design failures met so far, and the design review findings.
 
