@@ -117,7 +117,7 @@ module antq_trim_search (
     // bias search: the highest code known to fail and the lowest known to pass
     logic signed [6:0]  bias_fail, bias_pass;
     wire signed [6:0]   bias_middle  = (bias_fail + bias_pass) >>> 1;
-    wire                loss_reached = {reading_out, 15'd0} >= 32'(threshold) * 32'(reading_in);
+    wire                loss_reached = {1'b0, reading_out, 15'd0} >= 33'(threshold) * 33'(reading_in);
 
     // arithmetic units
     logic        log_busy;

@@ -70,7 +70,7 @@ about 1 kHz of equal distance from 2.44 GHz. The closest tie among the cases is 
 | log2 of a reading | 27 | 5 integer, 22 fraction bits |
 | edge fraction | 16 | fraction bits |
 | midpoint distance | 28 | signed, 16 fraction bits (5 MHz units) |
-| loss comparison | 32 | unsigned products |
+| loss comparison | 33 | unsigned products |
 | tone bisection | 9 | signed, -1 to 181 (sums in 10 bits) |
 | frequency-code and bias-code bisection | 6 and 7 | signed, -1 to 16 and -1 to 32 |
 
