@@ -10,7 +10,8 @@ from pathlib import Path
 from trim.search_cases import CORNERS, CaseError, expected_case, read_cases, write_words
 from .common import ROOT, BenchError, figure
 
-RTL = [ROOT / "rtl" / name for name in ("antq_trim_search.sv", "antq_trim_log2.sv", "antq_trim_divide.sv")]
+RTL = [ROOT / "rtl" / name for name in ("antq_trim_search.sv", "antq_trim_log2.sv", "antq_trim_divide.sv",
+                                        "antq_trim_multiply.sv")]
 BENCH = ROOT / "rtl" / "tb" / "antq_trim_search_tb.sv"
 RESET_BENCH = ROOT / "rtl" / "tb" / "antq_trim_search_reset_tb.sv"
 

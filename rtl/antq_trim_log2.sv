@@ -11,9 +11,10 @@ module antq_trim_log2 (
 
     localparam int FRACTION_BITS = 22;
 
-    // mantissa in [1, 2) with 30 fraction bits, and its square being built by shift and add
+    // mantissa in [1, 2) with 30 fraction bits, and its square built from the low bit up: the
+    // partial product on top, the mantissa's bits still to add below it
     logic [30:0] mantissa;
-    logic [61:0] square;
+    logic [62:0] square;
     logic [4:0]  step;
     logic [4:0]  bits_left;
     logic [4:0]  exponent;
@@ -26,6 +27,7 @@ module antq_trim_log2 (
         normalised = value << (5'd16 - exponent);
     end
 
+    wire [31:0] partial = square[62:31] + (square[0] ? {1'b0, mantissa} : 32'd0);
     wire [31:0] squared = square[61:30];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -41,18 +43,18 @@ module antq_trim_log2 (
                 busy      <= 1'b1;
                 result    <= {exponent, 22'd0};
                 mantissa  <= {normalised, 14'd0};
-                square    <= '0;
+                square    <= {32'd0, normalised, 14'd0};
                 step      <= '0;
                 bits_left <= 5'(FRACTION_BITS);
             end
         end else if (step != 5'd31) begin
-            if (mantissa[step]) square <= square + ({31'd0, mantissa} << step);
-            step <= step + 5'd1;
+            square <= {1'b0, partial, square[30:1]};
+            step   <= step + 5'd1;
         end else begin
             // one fraction bit: a square of 2 or more halves back into [1, 2)
             result[bits_left - 5'd1] <= squared[31];
             mantissa  <= squared[31] ? squared[31:1] : squared[30:0];
-            square    <= '0;
+            square    <= {32'd0, squared[31] ? squared[31:1] : squared[30:0]};
             step      <= '0;
             bits_left <= bits_left - 5'd1;
             if (bits_left == 5'd1) busy <= 1'b0;

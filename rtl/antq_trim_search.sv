@@ -57,12 +57,12 @@ module antq_trim_search (
     typedef enum logic [5:0] {
         IDLE, HOLD, SETTLE, REQUEST,
         ZERO, ZERO_DONE,
-        PEAK_CHECK, PEAK_FIRST, PEAK_FIRST_DONE, PEAK_SECOND, PEAK_SECOND_DONE, LEVEL,
+        PEAK_CHECK, PEAK_FIRST, PEAK_FIRST_DONE, PEAK_SECOND, PEAK_SECOND_DONE, LEVEL, LEVEL_WAIT,
         LOWER_CHECK, LOWER_READ, LOWER_DONE,
         UPPER_CHECK, UPPER_READ, UPPER_DONE,
         EDGES, LOG_START, LOG_WAIT, DIVIDE_START, DIVIDE_WAIT,
         CODE_DONE, SWEEP_NEXT, PICK,
-        BIAS_CHECK, BIAS_ZERO, BIAS_ZERO_DONE, BIAS_TONE, BIAS_TONE_DONE,
+        BIAS_CHECK, BIAS_ZERO, BIAS_ZERO_DONE, BIAS_TONE, BIAS_TONE_DONE, BIAS_MULTIPLY, BIAS_WAIT,
         FINISH
     } state_t;
 
@@ -117,7 +117,6 @@ module antq_trim_search (
     // bias search: the highest code known to fail and the lowest known to pass
     logic signed [6:0]  bias_fail, bias_pass;
     wire signed [6:0]   bias_middle  = (bias_fail + bias_pass) >>> 1;
-    wire                loss_reached = {1'b0, reading_out, 15'd0} >= 33'(threshold) * 33'(reading_in);
 
     // arithmetic units
     logic        log_busy;
@@ -126,9 +125,23 @@ module antq_trim_search (
     logic        divide_busy;
     logic [26:0] divide_numerator, divide_denominator;
     logic [15:0] divide_quotient;
+    logic        multiply_busy;
+    logic [40:0] multiply_product;
 
-    wire log_start    = state == LOG_START;
-    wire divide_start = state == DIVIDE_START;
+    wire log_start      = state == LOG_START;
+    wire divide_start   = state == DIVIDE_START;
+    wire multiply_start = state == LEVEL || state == BIAS_MULTIPLY;
+
+    // the 3-dB level from the peak, or the threshold's share of the input reading
+    wire [16:0] multiplicand = state == LEVEL ? reading_peak : reading_in;
+    wire [23:0] multiplier   = state == LEVEL ? LEVEL_RATIO : {8'd0, threshold};
+
+    antq_trim_multiply multiply_unit (
+        .clk(clk), .rst_n(rst_n), .start(multiply_start), .multiplicand(multiplicand),
+        .multiplier(multiplier), .busy(multiply_busy), .product(multiply_product)
+    );
+
+    wire loss_reached = {9'd0, reading_out, 15'd0} >= multiply_product;
 
     antq_trim_log2 log2_unit (
         .clk(clk), .rst_n(rst_n), .start(log_start), .value(log_value),
@@ -392,10 +405,14 @@ module antq_trim_search (
                 end
 
                 LEVEL: begin
-                    level_scaled <= 41'(reading_peak) * 41'(LEVEL_RATIO);
                     low          <= -9'sd1;
                     high         <= 9'(peak);
                     reading_high <= reading_peak;
+                    state        <= LEVEL_WAIT;
+                end
+
+                LEVEL_WAIT: if (!multiply_busy) begin
+                    level_scaled <= multiply_product;
                     state        <= LOWER_CHECK;
                 end
 
@@ -578,6 +595,12 @@ module antq_trim_search (
                     fail_reason[NO_SIGNAL] <= 1'b1;
                     state <= FINISH;
                 end else begin
+                    state <= BIAS_MULTIPLY;
+                end
+
+                BIAS_MULTIPLY: state <= BIAS_WAIT;
+
+                BIAS_WAIT: if (!multiply_busy) begin
                     if (loss_reached)
                         bias_pass <= bias_middle;
                     else

@@ -1,7 +1,7 @@
 # The trim search in logic
 
-antq_trim_search (rtl/antq_trim_search.sv, with its log2 unit rtl/antq_trim_log2.sv and its
-divider rtl/antq_trim_divide.sv) is the production trim as a tester runs it on a wafer: it drives
+antq_trim_search (rtl/antq_trim_search.sv, with its log2 unit rtl/antq_trim_log2.sv, its divider
+rtl/antq_trim_divide.sv and its multiplier rtl/antq_trim_multiply.sv) is the production trim as a tester runs it on a wafer: it drives
 fc, bc and den, asks the tester for a tone and a reading, and takes the voltmeter's words for
 vdet_out and vdet_in against vdet_ref. It is not part of the macro. On the same words it holds
 exactly the codes of the Python procedure (trim/procedure.py through the detector tester of
@@ -66,17 +66,19 @@ about 1 kHz of equal distance from 2.44 GHz. The closest tie among the cases is 
 |---|---|---|
 | det_out, det_in, zero words | 16 | signed |
 | reading above zero | 17 | unsigned, must be above 0 |
-| 3-dB level, r_peak * LEVEL | 41 | unsigned, 24 fraction bits |
+| 3-dB level, r_peak * 8408526 | 41 | unsigned, 24 fraction bits |
 | log2 of a reading | 27 | 5 integer, 22 fraction bits |
 | edge fraction | 16 | fraction bits |
 | midpoint distance | 28 | signed, 16 fraction bits (5 MHz units) |
-| loss comparison | 33 | unsigned products |
+| loss comparison, loss_threshold * r_in | 41 | unsigned, 15 fraction bits |
 | tone bisection | 9 | signed, -1 to 181 (sums in 10 bits) |
 | frequency-code and bias-code bisection | 6 and 7 | signed, -1 to 16 and -1 to 32 |
 
-The log2 unit normalises the reading to a mantissa in [1, 2) and squares it 22 times, a shift and
-add square of 31 cycles each, which takes about 700 cycles. The divider is a 16-cycle restoring
-divider. A code takes about 3,700 cycles of arithmetic, 75 us, which is small beside its readings.
+The three units work one bit a cycle, so the search needs no array multiplier. The log2 unit
+normalises the reading to a mantissa in [1, 2) and squares it 22 times, each square a shift and
+add of 31 cycles, about 700 cycles in all. The divider is a 16-cycle restoring divider, and the
+multiplier, shared by the 3-dB level and the loss comparison, takes 24 cycles. A code takes about
+3,700 cycles of arithmetic, 75 us, which is small beside its readings.
 
 ## Waits
 
