@@ -94,11 +94,11 @@ tone, tone_on or den. The request comes one cycle after the count ends, so the w
 | IDLE | outputs hold the last result; start clears it, raises den at the first reading | ZERO, code 7 |
 | ZERO, PEAK_*, LOWER_*, UPPER_* | one code's zero, peak and edges; each read state sets the pins and goes through SETTLE and REQUEST | EDGES |
 | SETTLE, REQUEST | the counted wait, then read_request until det_valid; the words and loss_threshold are taken with det_valid | the state that asked |
-| LEVEL | the 3-dB level from the peak | LOWER_CHECK |
+| LEVEL, LEVEL_WAIT | the 3-dB level from the peak, on the multiplier | LOWER_CHECK |
 | EDGES, LOG_*, DIVIDE_* | five logs and two quotients for a complete code | CODE_DONE |
 | CODE_DONE, SWEEP_NEXT | the code joins the bracket as above or below; the next code by bisection (first sweep) or by the walk (second) | ZERO or PICK |
 | PICK | the nearer complete code of the bracket | BIAS_CHECK (first sweep) or FINISH |
-| BIAS_CHECK, BIAS_ZERO, BIAS_TONE | bisection on the bias code at the first pick | ZERO of the second sweep |
+| BIAS_CHECK, BIAS_ZERO, BIAS_TONE, BIAS_MULTIPLY, BIAS_WAIT | bisection on the bias code at the first pick, each loss compared on the multiplier | ZERO of the second sweep |
 | FINISH | fc and bc to the held codes, den and tone_on low, done high | HOLD |
 | HOLD | waits for start to fall | IDLE |
 
