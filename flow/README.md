@@ -1,10 +1,10 @@
 # Trim search flow
 
-The tester-side trim search (rtl/antq_trim_search.sv with its divider and log2 units) runs on the
-tester's 50 MHz clock. We harden it with the stock OpenROAD flow (ORFS) of the ihp-sg13g2 platform
-to show that it routes clean and meets timing at the kit's slow and fast corners. flow/config.mk is
-the ORFS design configuration. It points at ORFS in `$FLOW_HOME` and at the platform there, and the
-repository holds no copy of either.
+The tester-side trim search (rtl/antq_trim_search.sv and its divider, multiplier and log2 units,
+every file in rtl/) runs on the tester's 50 MHz clock. We harden it with the stock OpenROAD flow
+(ORFS) of the ihp-sg13g2 platform to show that it routes clean and meets timing at the kit's slow
+and fast corners. flow/config.mk is the ORFS design configuration. It points at ORFS in
+`$FLOW_HOME` and at the platform there, and the repository holds no copy of either.
 
 ## Running
 
@@ -43,7 +43,7 @@ The 5 ns on each side (a quarter of the period) stand for the tester's pin elect
 | ABC_AREA | 1 | the period leaves ample slack, and fewer cells route faster |
 | CORNERS | slow fast | repair at both corners (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C) |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | room for pin access, which roughly halved the detailed router's time |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | room for pin access, so the detailed router needs fewer passes |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
 | HOLD_SLACK_MARGIN | 0.1 ns | |
 | MAKE_TRACKS | flow/make_tracks.tcl | tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' grid |
@@ -68,4 +68,20 @@ flow/tests on the made-up excerpts in tests/cases/flow_made_up.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff sim signoff/antq.toml trim_flow --corner tt -j 2` at commit
+f42ca3e (2026-12-23, on 2 cores). The flow took 272 s of wall time and 475 s of CPU, and the
+whole bench with both timing runs 277 s and 481 s. Detailed routing took 182 s of it, and its
+1,695 violations after the first pass were down to 0 after the sixth.
+
+| figure | value | limit |
+|---|---|---|
+| violations | 0 | at most 0 |
+| setup_slack_slow_ns | 11.51 | at least 0 |
+| setup_slack_fast_ns | 13.46 | at least 0 |
+| hold_slack_slow_ns | 0.371 | at least 0 |
+| hold_slack_fast_ns | 0.123 | at least 0 |
+| area_um2 | 112,466 | |
+| cells | 7,870 | |
+
+Yosys mapped 7,408 cells. The routed block holds 890 flip-flops (sg13g2_dfrbpq_1) and 371 clock
+buffers and inverters, in a core of 253,622 um2 at 40 % utilization.
