@@ -89,21 +89,22 @@ def main():
                                        read_report(reports / "6_finish.rpt"))
         print("violations by kind: " + ", ".join(f"{kind} {count}" for kind, count in parts.items()),
               flush=True)
-        figure("violations", total)
+        figures = {"violations": total}
 
         cells = []
         for corner in CORNERS:
             log = time_corner(work, corner)
-            setup, hold = worst_slacks(log)
-            figure(f"setup_slack_{corner}_ns", setup)
-            figure(f"hold_slack_{corner}_ns", hold)
+            figures[f"setup_slack_{corner}_ns"], figures[f"hold_slack_{corner}_ns"] = worst_slacks(log)
             cells.append(standard_cells(log))
         if cells[0] != cells[1]:
             raise BenchError(f"the corners count different cells: {cells}")
-        figure("area_um2", cells[0][1])
-        figure("cells", cells[0][0])
+        figures["cells"], figures["area_um2"] = cells[0]
     except ReportError as error:
         raise BenchError(str(error)) from None
+
+    # printed only once every report has been read
+    for name, value in figures.items():
+        figure(name, value)
     return 0
 
 
