@@ -69,8 +69,8 @@ flow/tests on the made-up excerpts in tests/cases/flow_made_up.
 ## Results
 
 The figures below come from `signoff sim signoff/antq.toml trim_flow --corner tt -j 2` at commit
-f42ca3e (2026-12-23, on 2 cores). The flow took 272 s of wall time and 475 s of CPU, and the
-whole bench with both timing runs 277 s and 481 s. Detailed routing took 182 s of it, and its
+9f1a8d6 (2026-12-23, on 2 cores). The flow took 255 s of wall time and 444 s of CPU, and the
+whole bench with both timing runs 262 s and 451 s. Detailed routing took 169 s of it, and its
 1,695 violations after the first pass were down to 0 after the sixth.
 
 | figure | value | limit |
