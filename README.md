@@ -210,6 +210,19 @@ Seven more cases (near ties, a part that reaches the target only at bias code 30
 upper edge leaves the sweep, a band with no complete code, a reset in the middle of a trim) take
 148 to 282 readings.
 
+`make flow` takes the search through the stock OpenROAD flow of the ihp-sg13g2 platform
+(flow/config.mk, run by flow/run.sh) at the slow and the fast corner with a 5 % derate, and times
+the routed block at each corner alone; flow/README.md gives its constraints and settings. The
+trim_flow bench at commit 9f1a8d6 (`signoff sim signoff/antq.toml trim_flow`, 2 cores, 262 s of
+wall time) routed it with no routing, DRC or antenna violation:
+
+| figure | value |
+|---|---|
+| standard cells | 7,870, of which 890 flip-flops |
+| standard-cell area | 112,466 um2, in a core of 253,622 um2 |
+| worst setup slack, slow / fast | 11.51 / 13.46 ns |
+| worst hold slack, slow / fast | 0.371 / 0.123 ns |
+
 ## Benches
 
 | bench | kind | rows |
@@ -226,6 +239,7 @@ upper edge leaves the sweep, a band with no complete code, a reset in the middle
 | stress | command: trim, then 2.44, 1.9 and 5.5 GHz tones on the whole filter, bisection on the available power against every device's rated voltage | rf_input_rating |
 | model | command: trim, then block runs of the extracted resonators (every bias code), bank (every frequency code) and core (held codes) at the corner, the Verilog-A model fitted to them, and model and transistors compared at the held codes | model_agreement |
 | trim_search | command, once: the trim search in Icarus around the model tables of every corner, against the procedure on the same words, and its reset test | trim_search_bench, trim_search_cases, trim_search_reset |
+| trim_flow | command, once: the stock ORFS flow on rtl/, then each corner timed alone on the routed block | trim_flow_violations, trim_flow_setup_slow, trim_flow_setup_fast, trim_flow_hold_slow, trim_flow_hold_fast |
 
 Targets outside CI, each run once and recorded in doc/:
 
@@ -235,6 +249,7 @@ Targets outside CI, each run once and recorded in doc/:
 | `make crossings` | the dac, stability and filter benches at the crossings of the ranges, on the extraction, with mismatch samples | crossings note |
 | `make stress-sweep` | every tone at every level from -20 to +10 dBm at each corner, against the rated voltages | RF input rating design note |
 | `make zin-wide` | Re(Zin) of each extracted resonator alone to 40 GHz at ss_cold and ff_cold | Q-enhancement cell design note |
+| `make flow` | the trim search through the stock OpenROAD flow, as the trim_flow bench runs it | README (Trim search), flow/README.md |
 | `make plots` | the layout plot doc/img/antq_core.png from the GDS | layout design note |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model (also part of `make test`) | |
 | `make model-map` | the model at all 16 x 32 pairs of codes at each corner | Verilog-A model design note, datasheet |

@@ -116,6 +116,14 @@ with done and fail high and the reason in fail_reason:
 Bits 1 to 3 are the procedure's own failures, and the codes are held as it holds them. Bit 4 is a
 detector that reads nothing, where the procedure stops with an error.
 
+## Hardening
+
+The search goes through the stock OpenROAD flow of the ihp-sg13g2 platform with `make flow` (the
+trim_flow bench), on the tester's 50 MHz clock with 5 ns of input and output delay, at the slow and
+the fast corner with a 5 % derate. In the bench's run at commit 9f1a8d6 it took 7,870 cells
+(112,466 um2) and routed clean, with 11.5 ns of setup slack and 0.12 ns of hold slack at worst.
+flow/README.md gives the constraints, the settings and the figures.
+
 ## The testbench
 
 `python3 -m benches.trim_search` (the trim_search bench of signoff/antq.toml) writes each case's
