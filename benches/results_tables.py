@@ -19,6 +19,8 @@ PRINTED = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 TRIM_BENCH = "filter"
 MODEL_BENCHES = {"model"}
+# what the benches that run at no corner judge, in the words of the documents
+ONCE_BENCHES = {"trim_search": "RTL in Icarus", "trim_flow": "routed block in OpenROAD"}
 
 
 class TableError(ValueError):
@@ -36,6 +38,7 @@ class Row:
     samples: int
     stretch: bool
     bench: str
+    once: bool = False
 
     @property
     def words(self):
@@ -88,6 +91,7 @@ def configuration(config_path, root):
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     if not corners:
         raise TableError(f"{config_path}: no corners")
+    once = {bench.get("name") for part in parts for bench in part.get("bench", []) if "no_corners" in bench}
     rows = []
     for part in parts:
         for entry in part.get("spec", []):
@@ -96,7 +100,7 @@ def configuration(config_path, root):
                 raise TableError(f"{config_path}: a [[spec]] row without a name or a BENCH.NAME figure")
             rows.append(Row(entry["name"], entry.get("about", ""), entry.get("unit", ""), entry.get("min"),
                             entry.get("max"), entry.get("corners", []), entry.get("samples", 0),
-                            entry.get("stretch", False), figure.split(".")[0]))
+                            entry.get("stretch", False), figure.split(".")[0], figure.split(".")[0] in once))
     if not rows:
         raise TableError(f"{config_path}: no [[spec]] rows")
     name = config.get("name", Path(config_path).name.removesuffix(".toml"))
@@ -224,6 +228,8 @@ def sample_codes(run, corner):
 def number_text(value):
     if value == 0:
         return "0"
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
     if abs(value) >= 10:
         text = f"{value:.1f}"
     elif abs(value) >= 1:
@@ -235,6 +241,10 @@ def number_text(value):
 
 def netlist_words(row, netlists, library):
     """Which netlist a value comes from, in the words of the documents."""
+    if row.once:
+        if row.bench not in ONCE_BENCHES:
+            raise TableError(f"{row.name}: the bench {row.bench} runs at no corner, and no words say what it judges")
+        return ONCE_BENCHES[row.bench]
     words = set()
     for netlist in netlists:
         if netlist == "schematic":
@@ -351,7 +361,8 @@ def worst_table(results):
             worst = next(one for one in results.values[row.name] if one.where == judged.where)
             unit = f" {row.unit}" if row.unit else ""
             netlist = netlist_words(row, [one.netlist for one in results.values[row.name]], results.library)
-            cells = [escaped(row.words), row.limit, number_text(worst.value) + unit, judged.where, netlist,
+            where = "run once" if row.once else judged.where
+            cells = [escaped(row.words), row.limit, number_text(worst.value) + unit, where, netlist,
                      results.status(row)]
         lines.append("| " + " | ".join(cells) + " |")
     return lines

@@ -40,7 +40,7 @@ module antq_trim_search (
     localparam int LAST_TONE   = 180;
     localparam int CENTRE_TONE = 84;
 
-    // 10^-0.3 with 24 fraction bits: a reading at or below peak * LEVEL is 3 dB down
+    // 10^-0.3 with 24 fraction bits: a reading at or below peak * LEVEL_RATIO is 3 dB down
     localparam logic [23:0] LEVEL_RATIO = 24'd8408526;
     // 3 dB in log2 units, 0.9965784 with 22 fraction bits
     localparam logic [26:0] THREE_DB_LOG2 = 27'd4179953;

@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 
 import pytest
@@ -86,7 +87,7 @@ def test_each_corner_in_its_own_column(case):
 
 @pytest.mark.parametrize("value, text", [
     (2449.06, "2449.1"), (-14.972, "-15.0"), (2.28957, "2.29"), (0.085, "0.085"), (0.94, "0.94"),
-    (5.7e-8, "5.7e-8"), (-0.0005, "-0.0005"), (0, "0"), (12.5, "12.5"),
+    (5.7e-8, "5.7e-8"), (-0.0005, "-0.0005"), (0, "0"), (12.5, "12.5"), (11.0, "11"), (-3.0, "-3"),
 ])
 def test_numbers(value, text):
     assert number_text(value) == text
@@ -103,6 +104,16 @@ def test_netlist_words(case):
         netlist_words(rows["insertion_loss"], ["configured"], {})
     with pytest.raises(TableError):
         netlist_words(rows["insertion_loss"], ["guessed"], library)
+
+
+def test_netlist_words_of_a_bench_at_no_corner(case):
+    row = next(row for row in results(case).rows if row.name == "insertion_loss")
+    logic = dataclasses.replace(row, bench="trim_search", once=True)
+    assert netlist_words(logic, ["configured"], {}) == "RTL in Icarus"
+    flow = dataclasses.replace(row, bench="trim_flow", once=True)
+    assert netlist_words(flow, ["configured"], {}) == "routed block in OpenROAD"
+    with pytest.raises(TableError, match="no corner"):
+        netlist_words(dataclasses.replace(row, bench="nokit", once=True), ["configured"], {})
 
 
 # the markers

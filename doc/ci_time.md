@@ -145,3 +145,10 @@ on its six cores, and the small lane 558 s (antq_bias 319 s and 626 s of CPU, an
 123 s, antq_crossing 92 s and 166 s, antq_resonators 57 s and 102 s), so the main lane sets the wall
 time. On a 2-core machine the same CPU would take about 47 minutes, which leaves room under CI's
 limit for the tester-side logic bench and its OpenROAD flow.
+
+The CI run of commit 29d9a36 on a clean clone (8 cores, empty HOME, 2026-12-23) added the trim
+search's Icarus bench and its OpenROAD flow to signoff/antq.toml, and took 905 s of wall time and
+6,353 s of CPU. signoff/antq.toml took 888 s and 5,305 s of CPU, of which the flow took 406 s of
+wall time and 650 s of CPU on its two cores. The small lane took
+575 s (antq_bias 302 s and 595 s of CPU, antq_core 86 s and 118 s, antq_crossing 113 s and 183 s,
+antq_resonators 74 s and 121 s). On a 2-core machine the same CPU would take about 53 minutes.

@@ -120,7 +120,7 @@ detector that reads nothing, where the procedure stops with an error.
 
 The search goes through the stock OpenROAD flow of the ihp-sg13g2 platform with `make flow` (the
 trim_flow bench), on the tester's 50 MHz clock with 5 ns of input and output delay, at the slow and
-the fast corner with a 5 % derate. In the bench's run at commit 9f1a8d6 it took 7,870 cells
+the fast corner with a 5 % derate. In the CI run of commit 29d9a36 it took 7,870 cells
 (112,466 um2) and routed clean, with 11.5 ns of setup slack and 0.12 ns of hold slack at worst.
 flow/README.md gives the constraints, the settings and the figures.
 
@@ -150,8 +150,8 @@ bias code 5 in place of 6 at tt, and 15 in place of 30 in the late_bias case.
 
 ## Results
 
-From `python3 -m benches.trim_search` at commit 51d7e8e, Icarus 13, on the tables of the model
-and dettrim benches of the clean-clone CI run of commit 2059e4a. All 11 cases held the procedure's
+From the trim_search bench in the clean-clone CI run of commit 29d9a36 (Icarus 13), on the
+tables of the model and dettrim benches of the clean-clone CI run of commit 2059e4a. All 11 cases held the procedure's
 codes and failure bits, with no failed check, and the reset test found no unknown output.
 
 | case | tables | part | fc | bc | fail bits | search readings | procedure readings |
