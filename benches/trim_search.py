@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from trim.search_cases import CORNERS, CaseError, expected_case, read_cases, write_words
-from .common import ROOT, BenchError, figure
+from .common import ROOT, BenchError, figure, run
 
 RTL = [ROOT / "rtl" / name for name in ("antq_trim_search.sv", "antq_trim_log2.sv", "antq_trim_divide.sv",
                                         "antq_trim_multiply.sv")]
@@ -24,7 +24,7 @@ SECONDS = 300
 MOST_READINGS = 300
 
 
-def run(command, folder, log):
+def tool(command, folder, log):
     """Run a tool in the bench's folder, its output in a log; a missing tool, a non-zero exit
     or a time-out fails the bench."""
     if shutil.which(command[0]) is None:
@@ -61,6 +61,14 @@ def parse_reset(output):
 
 
 def main():
+    try:
+        bench()
+    except CaseError as error:
+        raise BenchError(str(error)) from None
+    return 0
+
+
+def bench():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_search"))
     words = folder / "words"
     words.mkdir(parents=True, exist_ok=True)
@@ -82,14 +90,14 @@ def main():
                   f"bc {case.expected_bc} reason {case.expected_reason}")
             failures += 1
 
-    run(["iverilog", "-g2012", "-o", "search.vvp", str(BENCH), *map(str, RTL)], folder, "iverilog.log")
-    run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_BENCH), *map(str, RTL)], folder,
+    tool(["iverilog", "-g2012", "-o", "search.vvp", str(BENCH), *map(str, RTL)], folder, "iverilog.log")
+    tool(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_BENCH), *map(str, RTL)], folder,
         "iverilog_reset.log")
 
     counted = 0
     readings = {}
     for case in cases:
-        output = run(["vvp", "-n", "search.vvp", f"+case={case.name}", f"+folder={words}",
+        output = tool(["vvp", "-n", "search.vvp", f"+case={case.name}", f"+folder={words}",
                       f"+fc={case.expected_fc}", f"+bc={case.expected_bc}",
                       f"+reason={case.expected_reason}", f"+reset_after={case.reset_after}"],
                      folder, f"{case.name}.log")
@@ -108,7 +116,7 @@ def main():
               f"{case.expected_reason:6d}  {readings[case.name]:15d}  {case.python_readings:18d}")
     print()
 
-    reset_output = run(["vvp", "-n", "reset.vvp"], folder, "reset.log")
+    reset_output = tool(["vvp", "-n", "reset.vvp"], folder, "reset.log")
     print(reset_output.strip())
 
     for name, count in readings.items():
@@ -120,7 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, CaseError) as error:
-        sys.exit(f"trim_search: {error}")
+    sys.exit(run("trim_search", main))

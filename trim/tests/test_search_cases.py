@@ -187,3 +187,15 @@ def test_garbled_case_fails(copied_cases):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CaseError, match="corner"):
         read_cases()
+
+
+@pytest.mark.parametrize("corner", search_cases.CORNERS)
+def test_committed_centre_table_is_the_model_at_every_code_pair(corner):
+    tables, _ = read_tables(corner)
+    model = FilterModel(tables)
+    rows = search_cases._read_csv(search_cases.CASES_DIR / corner / "s244.csv", search_cases.S244_FIELDS)
+    assert len(rows) == 16 * 32
+    for row in rows:
+        s21, s11 = model.response(int(row["frequency_code"]), int(row["bias_code"]), [CENTRE_HZ])
+        assert 20 * math.log10(abs(s21[0])) == pytest.approx(row["s21_db"], abs=1e-6)
+        assert s11[0] == pytest.approx(complex(row["s11_re"], row["s11_im"]), abs=1e-7)
