@@ -119,8 +119,10 @@ capacitance are in the layout design note.
 ## Getting started
 
 The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice with libngspice, xschem, Magic, netgen, KLayout,
-OpenVAF and the sign-off command `signoff` must be installed; `.ci/run` checks for them and installs
-the Python packages (numpy, pytest and the klayout module). The datasheet plots also need
+OpenVAF and the sign-off command `signoff` must be installed, and for the trim search also Icarus
+Verilog, Yosys, OpenROAD and the OpenROAD flow scripts with the ihp-sg13g2 platform (under
+`$FLOW_HOME`); `.ci/run` checks for them and installs the Python packages (numpy, pytest and the
+klayout module). The datasheet plots also need
 matplotlib, which CI does not install.
 
 Build what every bench needs (the netlists, the drawn core and the compiled model), then trim the
@@ -134,8 +136,9 @@ OpenVAF. The benches simulate Magic's extraction of those cells; `--schematic` r
 bench on the schematic instead.
 
 Run the tests, which are the unit tests of the trim, the bench measurements, the inductor model,
-the GDS repair, the macro's views, the model's fit and the results tables, and then `signoff run` on every
-configuration in signoff/, and print the pending list:
+the GDS repair, the macro's views, the model's fit, the results tables, the trim search's cases
+and the flow's reports, and then `signoff run` on every configuration in signoff/, and print the
+pending list:
 
     make test
 
