@@ -82,8 +82,7 @@ def bench():
 
     # the procedure's codes on the words as written now must be those the cases hold
     for case in cases:
-        write_words(case, words)
-        again = expected_case(case)
+        again = expected_case(case, write_words(case, words))
         if again != case:
             print(f"case {case.name}: the procedure now holds fc {again.expected_fc} bc {again.expected_bc} "
                   f"reason {again.expected_reason}, cases.csv says fc {case.expected_fc} "

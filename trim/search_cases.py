@@ -294,6 +294,10 @@ class CaseData:
         """What the tester calibrated: each detector as a square law of its own slope."""
         return DetectorLaw((self.laws["out"][0],)), DetectorLaw((self.laws["in"][0],))
 
+    def tester(self):
+        """The procedure's detector tester on these words, with the calibrated laws."""
+        return DetectorTester(WordInstrument(self), *self.calibrated_laws())
+
 
 class WordInstrument(DetectorInstrument):
     """The voltmeter's words of a case, in volts, and the S11 the threshold word carries."""
@@ -346,14 +350,14 @@ def reason_bits(result):
 
 
 def python_trim(data: CaseData):
-    law_out, law_in = data.calibrated_laws()
-    tester = DetectorTester(WordInstrument(data), law_out, law_in)
+    tester = data.tester()
     result = trim_filter(tester)
     return result, tester.readings
 
 
-def expected_case(case: Case) -> Case:
-    result, readings = python_trim(CaseData(case))
+def expected_case(case: Case, data: CaseData | None = None) -> Case:
+    """The case with the procedure's codes on its words, from data already made if given."""
+    result, readings = python_trim(data or CaseData(case))
     fc = -1 if result.fc_code is None else result.fc_code
     bc = -1 if result.bc_code is None else result.bc_code
     return Case(**{**case.__dict__, "expected_fc": fc, "expected_bc": bc,
@@ -364,10 +368,7 @@ def expected_case(case: Case) -> Case:
 
 def _midpoints(case, bias_code):
     """Each complete frequency code's 3-dB midpoint in the procedure's sweep on the case's words."""
-    data = CaseData(case)
-    law_out, law_in = data.calibrated_laws()
-    tester = DetectorTester(WordInstrument(data), law_out, law_in)
-    return sweep_frequency_codes(_Counter(tester), bias_code)
+    return sweep_frequency_codes(_Counter(CaseData(case).tester()), bias_code)
 
 
 def near_tie_case(base: Case, margin_hz=0.3e6, lower_nearer=True, steps=40):
