@@ -62,7 +62,7 @@ module antq_trim_search (
         UPPER_CHECK, UPPER_READ, UPPER_DONE,
         EDGES, LOG_START, LOG_WAIT, DIVIDE_START, DIVIDE_WAIT,
         CODE_DONE, SWEEP_NEXT, PICK,
-        BIAS_CHECK, BIAS_ZERO, BIAS_ZERO_DONE, BIAS_TONE, BIAS_TONE_DONE, BIAS_MULTIPLY, BIAS_WAIT,
+        BIAS_CHECK, BIAS_ZERO, BIAS_ZERO_DONE, BIAS_TONE, BIAS_MULTIPLY, BIAS_WAIT,
         FINISH
     } state_t;
 
@@ -76,9 +76,11 @@ module antq_trim_search (
 
     wire signed [16:0] above_zero_out = 17'(word_out) - 17'(zero_out);
     wire signed [16:0] above_zero_in  = 17'(word_in) - 17'(zero_in);
-    wire               no_signal      = above_zero_out <= 0 || above_zero_in <= 0;
     wire [16:0]        reading_out    = above_zero_out[16:0];
     wire [16:0]        reading_in     = above_zero_in[16:0];
+
+    // a tone reading that does not rise above its zero ends the trim as it arrives
+    wire no_signal = tone_on && (17'(det_out) - 17'(zero_out) <= 0 || 17'(det_in) - 17'(zero_in) <= 0);
 
     // one frequency code's band
     logic [3:0]        code;
@@ -106,7 +108,7 @@ module antq_trim_search (
     logic signed [27:0] distance;
 
     // bracket of a sweep: the last code above 2.44 GHz and the first at or below it
-    logic               second_sweep, walk_started, walk_up;
+    logic               second_sweep, walk_up;
     logic signed [5:0]  code_above, code_below;
     logic               above_complete, below_complete;
     logic signed [27:0] distance_above, distance_below;
@@ -244,7 +246,7 @@ module antq_trim_search (
                 next_fc    = first_pick;
                 next_bc    = 5'(bias_middle);
                 next_tone  = 8'(CENTRE_TONE);
-                next_after = BIAS_TONE_DONE;
+                next_after = BIAS_MULTIPLY;
             end
             default: issue = 1'b0;
         endcase
@@ -302,7 +304,6 @@ module antq_trim_search (
             code_complete   <= 1'b0;
             distance        <= '0;
             second_sweep    <= 1'b0;
-            walk_started    <= 1'b0;
             walk_up         <= 1'b0;
             code_above      <= '0;
             code_below      <= '0;
@@ -361,6 +362,10 @@ module antq_trim_search (
                     word_in      <= det_in;
                     threshold    <= loss_threshold;
                     state        <= after_read;
+                    if (no_signal) begin
+                        fail_reason[NO_SIGNAL] <= 1'b1;
+                        state <= FINISH;
+                    end
                 end
 
                 // the peak, by bisection on the sign of the slope
@@ -381,18 +386,12 @@ module antq_trim_search (
                     state <= PEAK_FIRST;
                 end
 
-                PEAK_FIRST_DONE: if (no_signal) begin
-                    fail_reason[NO_SIGNAL] <= 1'b1;
-                    state <= FINISH;
-                end else begin
+                PEAK_FIRST_DONE: begin
                     reading_mid <= reading_out;
                     state       <= PEAK_SECOND;
                 end
 
-                PEAK_SECOND_DONE: if (no_signal) begin
-                    fail_reason[NO_SIGNAL] <= 1'b1;
-                    state <= FINISH;
-                end else begin
+                PEAK_SECOND_DONE: begin
                     if (reading_mid >= reading_out) begin
                         high         <= middle;
                         reading_high <= reading_mid;
@@ -430,10 +429,7 @@ module antq_trim_search (
                     state        <= UPPER_CHECK;
                 end
 
-                LOWER_DONE: if (no_signal) begin
-                    fail_reason[NO_SIGNAL] <= 1'b1;
-                    state <= FINISH;
-                end else begin
+                LOWER_DONE: begin
                     if (below_level) begin
                         low         <= middle;
                         reading_low <= reading_out;
@@ -455,10 +451,7 @@ module antq_trim_search (
                     state       <= EDGES;
                 end
 
-                UPPER_DONE: if (no_signal) begin
-                    fail_reason[NO_SIGNAL] <= 1'b1;
-                    state <= FINISH;
-                end else begin
+                UPPER_DONE: begin
                     if (below_level) begin
                         high         <= middle;
                         reading_high <= reading_out;
@@ -523,10 +516,9 @@ module antq_trim_search (
                         distance_below <= distance;
                         below_complete <= code_complete;
                     end
-                    if (second_sweep && !walk_started) begin
-                        walk_started <= 1'b1;
-                        walk_up      <= code_is_above;
-                    end
+                    // the second sweep's first code, its bracket still open, sets the walk
+                    if (second_sweep && code_above == -6'sd1 && code_below == 6'sd16)
+                        walk_up <= code_is_above;
                     state <= SWEEP_NEXT;
                 end
 
@@ -576,7 +568,6 @@ module antq_trim_search (
                         sweep_bias <= 5'(bias_pass);
                     end
                     second_sweep   <= 1'b1;
-                    walk_started   <= 1'b0;
                     code           <= first_pick;
                     code_above     <= -6'sd1;
                     code_below     <= 6'sd16;
@@ -589,13 +580,6 @@ module antq_trim_search (
                     zero_out <= word_out;
                     zero_in  <= word_in;
                     state    <= BIAS_TONE;
-                end
-
-                BIAS_TONE_DONE: if (no_signal) begin
-                    fail_reason[NO_SIGNAL] <= 1'b1;
-                    state <= FINISH;
-                end else begin
-                    state <= BIAS_MULTIPLY;
                 end
 
                 BIAS_MULTIPLY: state <= BIAS_WAIT;
