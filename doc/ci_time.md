@@ -152,3 +152,10 @@ search's Icarus bench and its OpenROAD flow to signoff/antq.toml, and took 905 s
 wall time and 650 s of CPU on its two cores. The small lane took
 575 s (antq_bias 302 s and 595 s of CPU, antq_core 86 s and 118 s, antq_crossing 113 s and 183 s,
 antq_resonators 74 s and 121 s). On a 2-core machine the same CPU would take about 53 minutes.
+
+The CI run of commit 9587455, with the same benches, took 1,088 s of wall time and 7,665 s of CPU,
+and four of the five configurations took 10 to 30 % more wall time than in the run of 29d9a36.
+antq_bias, unchanged between the two, took 392 s against 302 s, so we put most of the rise down to
+the machine. signoff/antq.toml took 1,065 s and 6,383 s
+of CPU, the flow 472 s and 743 s of it. That leaves 1,335 s of CPU under the 9,000 s limit.
+

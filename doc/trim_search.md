@@ -93,7 +93,7 @@ tone, tone_on or den. The request comes one cycle after the count ends, so the w
 |---|---|---|
 | IDLE | outputs hold the last result; start clears it, raises den at the first reading | ZERO, code 7 |
 | ZERO, PEAK_*, LOWER_*, UPPER_* | one code's zero, peak and edges; each read state sets the pins and goes through SETTLE and REQUEST | EDGES |
-| SETTLE, REQUEST | the counted wait, then read_request until det_valid; the words and loss_threshold are taken with det_valid | the state that asked |
+| SETTLE, REQUEST | the counted wait, then read_request until det_valid; the words and loss_threshold are taken with det_valid, and a tone reading not above its zero ends the trim | the state that asked, or FINISH |
 | LEVEL, LEVEL_WAIT | the 3-dB level from the peak, on the multiplier | LOWER_CHECK |
 | EDGES, LOG_*, DIVIDE_* | five logs and two quotients for a complete code | CODE_DONE |
 | CODE_DONE, SWEEP_NEXT | the code joins the bracket as above or below; the next code by bisection (first sweep) or by the walk (second) | ZERO or PICK |
@@ -120,8 +120,8 @@ detector that reads nothing, where the procedure stops with an error.
 
 The search goes through the stock OpenROAD flow of the ihp-sg13g2 platform with `make flow` (the
 trim_flow bench), on the tester's 50 MHz clock with 5 ns of input and output delay, at the slow and
-the fast corner with a 5 % derate. In the CI run of commit 29d9a36 it took 7,870 cells
-(112,466 um2) and routed clean, with 11.5 ns of setup slack and 0.12 ns of hold slack at worst.
+the fast corner with a 5 % derate. In the CI run of commit 9587455 it took 8,052 cells
+(112,304 um2) and routed clean, with 11.2 ns of setup slack and 0.12 ns of hold slack at worst.
 flow/README.md gives the constraints, the settings and the figures.
 
 ## The testbench
@@ -150,7 +150,7 @@ bias code 5 in place of 6 at tt, and 15 in place of 30 in the late_bias case.
 
 ## Results
 
-From the trim_search bench in the clean-clone CI run of commit 29d9a36 (Icarus 13), on the
+From the trim_search bench in the clean-clone CI run of commit 9587455 (Icarus 13), on the
 tables of the model and dettrim benches of the clean-clone CI run of commit 2059e4a. All 11 cases held the procedure's
 codes and failure bits, with no failed check, and the reset test found no unknown output.
 
