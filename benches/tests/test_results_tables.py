@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import shutil
 
 import pytest
@@ -55,8 +56,11 @@ def test_worst_where_and_status_of_each_row(case):
 def test_order_of_the_values_does_not_matter(case):
     before = readme_part(results(case)) + datasheet_part(results(case))
     values = case / "run/spec/values.csv"
+    written = values.stat()
     header, *lines = values.read_text().splitlines()
     values.write_text("\n".join([header, *reversed(lines)]) + "\n")
+    # the run's date is the file's, which a rewrite after midnight would move
+    os.utime(values, ns=(written.st_atime_ns, written.st_mtime_ns))
     assert readme_part(results(case)) + datasheet_part(results(case)) == before
 
 
