@@ -6,8 +6,9 @@ circuit was designed. R1 to R7 came first, and S1 and S2 from a later reading of
 R11 and T1 to T4 came from a reading of the first cut's netlists and waveforms and a review of the
 layout plan, checked with short schematic runs. D1 to D8 came from a review of the trim mode before
 it was designed, and from held-out runs on the extracted core. D9 to D13 came from a review of the
-trim mode's first landing, its CI logs and a rerun of the dettrim bench at ss_hot. Each is a failing
-case, with the fix the design carries and the test or run that checks it.
+trim mode's first landing, its CI logs and a rerun of the dettrim bench at ss_hot. D14 came from the
+pdet bench run at fast transistors and 85 C. Each is a failing case, with the fix the design carries
+and the test or run that checks it.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +264,12 @@ case, with the fix the design carries and the test or run that checks it.
      - A row holds the detector trim's held bias code at or below the \|S21\| trim's, and the
        bench prints both trims' first and held codes.
      - dettrim bench at all four corners, ``dettrim_bias_not_above_trim``
+   * - D14
+     - low
+     - With den low the detector pair leaks over 10 nA at fast transistors and 85 C,
+       through its minimum-length devices that are off.
+     - None. The datasheet states 10 nA at the four corners only.
+     - pdet bench, outside CI
 
 Figures on the extracted core
 -----------------------------
