@@ -7,7 +7,7 @@ XSCHEM := xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists layout model lef test clean rolloff crossings zin-wide plots datasheet-plots model-map \
-    model-temperature touchstone compression fom results-tables stress-sweep flow FORCE
+    model-temperature touchstone compression fom results-tables stress-sweep flow wide-space FORCE
 
 .DEFAULT_GOAL := all
 all: netlists layout model lef
@@ -44,6 +44,10 @@ $(DRAWN:%=build/gds/%.gds) &: $(wildcard layout/*.tcl) layout/fix_gds.py
 	@grep -q "^antq_core drawn" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	for cell in $(DRAWN); do $(PYTHON) layout/fix_gds.py build/layout/$$cell.gds build/gds/$$cell.gds || exit 1; done
 
+# wide-line space rules on every drawn cell, which the kit's deck misses where both lines are wide
+wide-space: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/wide_space.py build/gds/$$cell.gds $$cell || exit 1; done
+
 # the core's abstract for the SoC's place and route, from its GDS
 lef: build/lef/antq_core.lef
 
@@ -66,17 +70,17 @@ clean:
 rolloff: build/xschem/antq_qcell.spice
 	python3 benches/rolloff.py | tee build/rolloff.md
 
-# The project's test command: unit tests, then the sign-off of every configuration. The
-# configurations run in two lanes that share the cores: signoff/antq.toml on all but two, and the
-# small ones one after the other on the last two (all of them in one lane below four cores). Each
-# prints its log when done, with its wall time and CPU time (user + sys of every process under it),
-# and a failure in either lane fails the target.
+# The project's test command: the wide-line space check, unit tests, then the sign-off of every
+# configuration. The configurations run in two lanes that share the cores: signoff/antq.toml on all
+# but two, and the small ones one after the other on the last two (all of them in one lane below four
+# cores). Each prints its log when done, with its wall time and CPU time (user + sys of every process
+# under it), and a failure in either lane fails the target.
 TEST_CORES ?= $(shell nproc)
 SMALL_LANE_CORES := 2
 MAIN_CONFIG := signoff/antq.toml
 SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-test: netlists layout model lef
+test: netlists layout model lef wide-space
 	python3 -m pytest -q simulator/tests trim/tests benches/tests spice/tests layout/tests model/tests \
 	  flow/tests
 	@mkdir -p build/test; rm -f build/test/*.log build/test/*.time

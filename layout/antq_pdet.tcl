@@ -271,11 +271,12 @@ proc draw_pdet_plates {} {
         rect m6 [expr {min($a, $b)}] [expr {$upper - 3.7}] [expr {max($a, $b)}] [expr {$upper + 3.7}]
     }
 
-    # port capacitors up from the lower row, the replica's down from the upper row, CB up
-    pdet::drop 0 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
-    pdet::drop 5 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
+    # port capacitors up from the lower row, the replica's down from the upper row, CB up; an
+    # island over a lower plate keeps 0.26 um from it, since the plate is a wide line (M5.e)
+    pdet::drop 0 {6.9 9.0 8.6 11.2} {7.15 10.16 8.64 10.95} {7.4 10.2 8.1 10.9}
+    pdet::drop 5 {6.9 9.0 8.6 11.2} {7.15 10.16 8.64 10.95} {7.4 10.2 8.1 10.9}
     pdet::drop 3 {1.0 10.75 2.7 13.0} {1.25 11.0 2.45 11.8} {1.5 11.05 2.2 11.75}
-    pdet::drop 3 {6.9 9.0 8.6 11.2} {7.15 10.11 8.64 10.9} {7.4 10.15 8.1 10.85}
+    pdet::drop 3 {6.9 9.0 8.6 11.2} {7.15 10.16 8.64 10.95} {7.4 10.2 8.1 10.9}
 
     # gate jumpers on Metal3 from each coupling capacitor to its branch's gate riser
     foreach {from to y} {0 1 10.5 5 4 10.5 3 2 11.4} {
@@ -286,7 +287,7 @@ proc draw_pdet_plates {} {
     }
 
     # CB's island on the nbias riser of the bias column, up to the nbias bus
-    pdet::rect 3 m2 8.44 10.11 8.64 20.45
+    pdet::rect 3 m2 8.44 10.16 8.64 20.45
 
     # vss plates down to the ring: the upper row over the top side, the lower row the bottom;
     # the stacks keep clear of the pin risers

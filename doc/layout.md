@@ -77,7 +77,11 @@ the core's top edge.
 Each cell passes the kit's KLayout DRC and LVS against its schematic in its own configuration:
 antq_core (signoff/antq_core.toml), antq_resonators (signoff/antq_resonators.toml), antq_bias and
 antq_qcell (signoff/antq_bias.toml). The bank is checked where it is used, inside the two levels
-above. Every bench of signoff/antq.toml simulates Magic's extraction with capacitance only, so
+above. The kit's deck reports no violation of the space rules beside wide lines (M1.e, M1.f, Mn.e
+and Mn.f) where both lines are wide, such as a via island beside a MIM's bottom plate, so
+`make wide-space` checks those rules on every drawn cell with a space check of its own
+(layout/wide_space.py), and `make test` runs it.
+Every bench of signoff/antq.toml simulates Magic's extraction with capacitance only, so
 the metal's resistance is not in any figure. The extraction puts this much wiring capacitance on
 each cell (the `wiring_fF` figures of the sign-off runs):
 
