@@ -13,13 +13,15 @@ import sys
 
 import klayout.db as db
 
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+from lef import DRAWING, METALS
 
 # SG13G2 layout rules, sections 5.16 and 5.17: (name, wider than, run more than, space), um
 RULES = {
     "Metal1": [("M1.e", 0.3, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.6)],
-    **{metal: [(f"M{metal[-1]}.e", 0.39, 1.0, 0.24), (f"M{metal[-1]}.f", 10.0, 10.0, 0.6)]
-       for metal in ("Metal2", "Metal3", "Metal4", "Metal5")},
+    "Metal2": [("M2.e", 0.39, 1.0, 0.24), ("M2.f", 10.0, 10.0, 0.6)],
+    "Metal3": [("M3.e", 0.39, 1.0, 0.24), ("M3.f", 10.0, 10.0, 0.6)],
+    "Metal4": [("M4.e", 0.39, 1.0, 0.24), ("M4.f", 10.0, 10.0, 0.6)],
+    "Metal5": [("M5.e", 0.39, 1.0, 0.24), ("M5.f", 10.0, 10.0, 0.6)],
 }
 
 
@@ -52,9 +54,9 @@ def check(path, top_name):
         raise ValueError(f"{path} has no cell {top_name}")
     dbu = layout.dbu
     lines = []
-    for metal, layer in METALS.items():
-        index = layout.find_layer(*layer)
-        if index is None:
+    for number, metal, _ in METALS:
+        index = layout.find_layer(number, DRAWING)
+        if metal not in RULES or index is None:
             continue
         region = db.Region(top.begin_shapes_rec(index)).merged()
         for name, wider_um, run_um, space_um in RULES[metal]:
